@@ -21,6 +21,12 @@ rlen len_src lo_en 1k
 xclk clk2x_p clk2x_n lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd vss clkgen
 xmix rf bb0 bb90 bb180 bb270 lo0_pre lo90_pre lo180_pre lo270_pre vdd vss mixcore
 
+* 300 um LO lines from clkgen to the mixer, as in the top level
+cw_lo0 lo0_pre 0 45f
+cw_lo90 lo90_pre 0 45f
+cw_lo180 lo180_pre 0 45f
+cw_lo270 lo270_pre 0 45f
+
 * RF port and TIA inputs
 rrf rf cm 50
 rbb0 bb0 cm 230

@@ -113,14 +113,14 @@ cq q vss 2f
 xpc y clk vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ trims the pulse width to 25 % at tt
 xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
 xpe y en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6
-xnc y clk a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.44 pd=6.6 ps=3.3
-xnd a d b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.44 as=0.44 pd=3.3 ps=3.3
-xne b en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.44 as=0.87 pd=3.3 ps=6.6
+xnc y clk a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.6 ps=4.3 $ from 3, takes back the width that the heavier driver input cost
+xnd a d b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.3 ps=4.3
+xne b en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.3 ps=8.6
 .ends clkgen_nand3
 
 * pre-driver into one mixer slice
 * The taper is steeper than FO4 because the falling edge of y sets the switch gate's rising edge.
 .subckt clkgen_driver a y vdd vss
-xi1 a b vdd vss clkgen_inv wp=7 wn=2.5 $ FO2.5
-xi2 b y vdd vss clkgen_inv wp=16 wn=8 nf=2 $ FO2.7 into wp=30 wn=14 and 20 fF
+xi1 a b vdd vss clkgen_inv wp=10 wn=4.5 $ FO3, up from 7/2.5 with the second stage
+xi2 b y vdd vss clkgen_inv wp=28 wn=16 nf=4 $ FO3 into wp=65 wn=20 and 65 fF of line, up from 16/8 for the switch-gate edge
 .ends clkgen_driver

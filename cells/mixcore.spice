@@ -11,9 +11,10 @@ crf rf vss 25f
 * one path: final inverter and switch, drawn four times alike
 .subckt mixslice rf bb lo_pre vdd vss
 * final LO inverter
-* 0.35 pF of switch gate in under 60 ps at ss needs about 100 ohm of drive; wp 30 gave 76 ps
-xip gate lo_pre vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=6.53 as=8.7 pd=54 ps=63
-xin gate lo_pre vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.05 pd=18 ps=22
+* Sized for 50 ps at ss_hot with mismatch, which leaves 10 ps of the 60 ps edge limit to the
+* drawn gate wiring. wp 45 wn 14 gave 66 ps once the 45 fF LO line was on lo_pre.
+xip gate lo_pre vdd vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 nf=13 ad=9.42 as=10.2 pd=68.8 ps=74.1
+xin gate lo_pre vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 * gate wire from inverter to switch fingers
 cgate gate vss 15f
 

@@ -154,3 +154,18 @@ Each entry is a design attempt that failed, its cause and its fix.
 ## noise: the bench printed no figure
 - Failed: in the sign-off run ngspice stopped the noise deck's script on `f[0]`: with one frequency point the noise plot's spectrum is a scalar, so the figure line printed nothing.
 - Fix: the figure takes the mean of the one-point spectrum. The estimate it now prints is 32 dB at tt, far above the architecture's 5 to 6 dB budget. The frozen-LO deck holds one path on, so the 50 ohm source sees the TIA's 230 ohm input and the 25 pF input capacitor at 5 MHz directly, not their 4-path transform near 50 ohm; how much of the 32 dB that accounts for, and how much is the TIA's own noise, has not been worked out. The row is a stretch row; a better estimate is open.
+
+## clkgen: block testbench without the LO line
+- Failed: once the top level's 45 fF line was on each lo*_pre, the switch-gate edge was 65.9 ps at ss_hot and 60 to 63 ps at fs_hot, sf_hot and sf_cold, against 60 ps.
+- Cause: blk_clkgen_pulses loaded lo*_pre with only the 20 fF inside clkgen and read 59.1 ps, so the receiver was already past the limit before any drawn wiring.
+- Fix: the testbench carries the line. Final inverter wp 65 wn 20, pre-driver stages 10/4.5 and 28/16 (47.6 ps at ss_hot, 48.1 to 48.3 ps with four mismatch samples). clkgen with its final inverters takes 7.1 mW at tt instead of 5.9 mW.
+
+## clkgen: larger pre-driver narrowed the pulses
+- Failed: widths fell to 22.5 % at ss_hot.
+- Cause: the NAND3's three-high NMOS stack slowed into the larger first pre-driver stage, so each pulse started later.
+- Fix: the stack devices went from 3 to 4 um (24.6 to 25.4 % over the four corners).
+
+## clkgen: centre spacing with mismatch
+- Failed: 0.58 to 1.30 degrees at ss_hot and up to 1.57 degrees at ss_cold with four mismatch samples, against the 0.5 degree row, which is judged at nominal.
+- Cause: mismatch in the input clock buffers and the NAND3 clock devices moves lo90 and lo270 against lo0 and lo180. The drivers and final inverters add almost nothing (one sample with each group's mismatch removed in turn).
+- Fix: none in the circuit. The phase code absorbs it, and the trim prints the room left in the phase code. Doubling the first two buffer stages gave 0.40 to 0.95 degrees for 0.26 mW but moved the width by about 1 %.
