@@ -1,27 +1,22 @@
-s11: input reflection at the antenna port, receiver up to the vector modulator, LO at f_rf - 5 MHz
+s11: input reflection at the antenna port, receiver up to the vector modulator, LO at f_rf - 5 MHz; starts settled from the operating point with en high and the divider in reset
 .include ../cells/rfin.spice
+.include clk2x.spice
 .param f_rf=915e6
-.param lo={f_rf-5e6} va=3.1623m
+.param lo={f_rf-5e6} va=3.1623m tstop=232n
 
 * supply and control pins
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 5n 0 5.1n {vdd})
+ven en 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
-* lo_en as ctrl drives it, 50 ns after en; this bench leaves ctrl out to save CPU time
-vloen loen_src 0 pwl(0 0 55n 0 55.1n {vdd})
+* lo_en from a logic output 5 ns in; this bench leaves ctrl out to save CPU time
+vloen loen_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rloen loen_src lo_en 2k
 
 * antenna, -40 dBm available
 vrf emf 0 sin(0 {2*va} {f_rf})
 rsrc emf pad 50
 cpad pad 0 0.2p
-
-* LO clock at 2 x LO through 50 ohm, 40 ps edges
-vck_p ckp 0 pulse(0 {vdd} 0 40p 40p {0.25/lo-40p} {0.5/lo})
-vck_n ckn 0 pulse({vdd} 0 0 40p 40p {0.25/lo-40p} {0.5/lo})
-rck_p ckp clk2x_p 50
-rck_n ckn clk2x_n 50
 
 * the receiver as far as the vector modulator, wires as in the top level
 xrfin pad rf 0 rfin
@@ -52,9 +47,14 @@ cw_lo90 lo90_pre 0 45f
 cw_lo180 lo180_pre 0 45f
 cw_lo270 lo270_pre 0 45f
 
+* divider in its reset state at time zero
+.ic v(xclk.s)=0 v(xclk.xslave.x)={vdd}
+.ic v(xclk.en0)=0 v(xclk.xen0.x)={vdd} v(xclk.ens)=0 v(xclk.xens.x)={vdd}
+.ic v(xclk.q1)=0 v(xclk.q2)=0 v(xclk.q3)=0
+
 .option klu
 .save v(pad) v(emf) v(xmix.x0.gate) @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-.tran 25p 255n
+.tran 25p {tstop}
 .control
 run
 let port = v(pad)

@@ -1,24 +1,19 @@
-trim: one run of the production trim; tones, mode change and codes from its parameters
+trim: one run of the production trim; starts settled from the operating point with en high, ctrl and the divider in reset
 * tools/trim.py prepends the corner's header, the cells, the top level and the .param line of each run.
+.include clk2x.spice
+.include codes.spice
+.include ../top/start_state.spice
 
 * supply and control pins
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 5n 0 5.1n {vdd})
-vmode0 mode0 0 pwl(0 {vdd*mode0_a} {t_mode} {vdd*mode0_a} {t_mode+0.1n} {vdd*mode0_b})
-vmode1 mode1 0 pwl(0 {vdd*mode1_a} {t_mode} {vdd*mode1_a} {t_mode+0.1n} {vdd*mode1_b})
-xg g6 g5 g4 g3 g2 g1 g0 0 codebits word={gcode} high={vdd}
-xp p6 p5 p4 p3 p2 p1 p0 0 codebits word={pcode<0 ? pcode+128 : pcode} high={vdd}
+ven en 0 {vdd}
+vmode0 mode0 0 pwl(0 {vdd*mode0_a} {t_change} {vdd*mode0_a} {t_change+0.1n} {vdd*mode0_b})
+vmode1 mode1 0 pwl(0 {vdd*mode1_a} {t_change} {vdd*mode1_a} {t_change+0.1n} {vdd*mode1_b})
 
 * antenna: first tone before tswitch, second after, -40 dBm available
 brf emf 0 v = 2*va*(time < tswitch ? sin(2*pi*f_first*time) : sin(2*pi*f_second*time))
 rsrc emf pad 50
 cpad pad 0 0.2p
-
-* LO clock at 2 x LO through 50 ohm, 40 ps edges
-vck_p ckp 0 pulse(0 {vdd} 0 40p 40p {0.25/lo-40p} {0.5/lo})
-vck_n ckn 0 pulse({vdd} 0 0 40p 40p {0.25/lo-40p} {0.5/lo})
-rck_p ckp clk2x_p 50
-rck_n ckn clk2x_n 50
 
 xtop pad clk2x_p clk2x_n en mode1 mode0 g6 g5 g4 g3 g2 g1 g0 p6 p5 p4 p3 p2 p1 p0
 + ifp ifn tpp tpn vdd 0 cuemix
@@ -27,18 +22,8 @@ cifn ifn 0 2p
 ctpp tpp 0 10p
 ctpn tpn 0 10p
 
-.subckt codebits b6 b5 b4 b3 b2 b1 b0 vss word=0 high=1.8
-vb6 b6 vss {high*(floor(word/64)-2*floor(word/128))}
-vb5 b5 vss {high*(floor(word/32)-2*floor(word/64))}
-vb4 b4 vss {high*(floor(word/16)-2*floor(word/32))}
-vb3 b3 vss {high*(floor(word/8)-2*floor(word/16))}
-vb2 b2 vss {high*(floor(word/4)-2*floor(word/8))}
-vb1 b1 vss {high*(floor(word/2)-2*floor(word/4))}
-vb0 b0 vss {high*(floor(word)-2*floor(word/2))}
-.ends codebits
-
 .option klu
-.save v(ifp) v(ifn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate)
+.save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 .tran 25p {t_stop}
 .control
@@ -48,7 +33,8 @@ let idiff = v(xtop.ip) - v(xtop.in)
 let qdiff = v(xtop.qp) - v(xtop.qn)
 let iref = @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 let lo0 = v(xtop.xmix.x0.gate)
-wrdata trim.dat out idiff qdiff iref lo0
+let pins = v(tpp) - v(tpn)
+wrdata trim.dat out idiff qdiff iref lo0 pins
 rusage all
 .endc
 .end

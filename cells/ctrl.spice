@@ -1,4 +1,4 @@
-* ctrl: en synchroniser, start-up counter for lo_en, mode decode (sky130_fd_sc_hd cells, 200 transistors)
+* ctrl: en synchroniser, start-up counter for lo_en, mode decode (sky130_fd_sc_hd cells, 210 transistors)
 .subckt ctrl clk_ctl en mode1 mode0 lo_en i_en q_en tbuf_en vdd vss
 * en synchroniser, cleared at once by en low
 xs1 clk_ctl vdd en vss vss vdd vdd sync1 sky130_fd_sc_hd__dfrtp_1
@@ -15,10 +15,13 @@ xc1 clk_ctl n1 en vss vss vdd vdd c1 sky130_fd_sc_hd__dfrtp_1
 xc2 clk_ctl n2 en vss vss vdd vdd lo_en sky130_fd_sc_hd__dfrtp_1
 
 * mode decode: 00 normal, 01 I-only, 10 Q-only, 11 test
-* Decoded without registers to stay inside 200 transistors; mode pins are static in use.
-xie mode0 mode1 vss vss vdd vdd i_en sky130_fd_sc_hd__nand2b_1
-xqe mode1 mode0 vss vss vdd vdd q_en sky130_fd_sc_hd__nand2b_1
-xte mode1 mode0 vss vss vdd vdd tbuf_en sky130_fd_sc_hd__or2_1
+* Decoded without registers to stay near 200 transistors; mode pins are static in use.
+* en gates every enable, so en low turns the vector modulator and the test buffer off.
+xm0b mode0 vss vss vdd vdd mode0_b sky130_fd_sc_hd__inv_1
+xm1b mode1 vss vss vdd vdd mode1_b sky130_fd_sc_hd__inv_1
+xie mode0 mode1_b en vss vss vdd vdd i_en sky130_fd_sc_hd__o21a_1
+xqe mode1 mode0_b en vss vss vdd vdd q_en sky130_fd_sc_hd__o21a_1
+xte mode1 mode0 en vss vss vdd vdd tbuf_en sky130_fd_sc_hd__o21a_1
 
 * clk_ctl wire to five clock pins
 cclk clk_ctl vss 15f

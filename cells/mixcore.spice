@@ -21,6 +21,13 @@ cgate gate vss 15f
 * switch
 * 120 um gives 12.5 ohm at tt and 14.8 at ss with V_GS 1.2 V (60 um gave 25 ohm)
 xsw rf gate bb vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=150 ps=175
+
+* RF node bias
+* While the LO is gated the RF node has no DC path but junction leakage, which left it at 0.21 V
+* at ss_hot. The first LO pulses then pulled 25 pF onto the baseband and its common mode took some
+* 400 ns to recover. Four 20 kohm resistors hold the node at the baseband common mode and shunt the
+* port with only 5 kohm.
+xrb rf bb vss sky130_fd_pr__res_high_po_0p35 l=20
 * baseband wire to the TIA input
 cbb bb vss 20f
 .ends mixslice

@@ -4,27 +4,56 @@ import math
 import pytest
 
 from tools.measure import MeasureError
-from tools.trim import codes_for, gain_of, phase_of, solve_codes, wanted_at
+from tools.trim import MID_GCODE, codes_for, gain_of, phase_of, solve_codes, untrimmed
 
 
-def image_parts(g_true, p_true, gcode, skew_deg=3.0):
-    # TIA phasors of the image with a quadrature error, Q lagging I by about 90 degrees
-    tia_i = 0.03 * cmath.exp(1j * 0.4)
-    tia_q = 0.028 * cmath.exp(1j * (0.4 - math.pi / 2 + math.radians(skew_deg)))
-    branch_c = 2.1 * cmath.exp(-1j * 1.2)
-    # the R branch that this (g, p) would null exactly
-    branch_r = -branch_c * (g_true * tia_q + p_true * tia_i) / tia_i
-    image_i = branch_r * tia_i
-    image_q = branch_c * gain_of(gcode) * tia_q
-    return image_i, image_q, tia_i, tia_q
+def receiver(gain_error, skew_deg, c_over_r=1.05):
+    """I-only and Q-only image phasors at mid codes, and the normal-mode image at any (g, p),
+    for a Q path with a gain error and a quadrature skew against one that cancels at mid codes."""
+    i_signal = 0.03 * cmath.exp(0.4j)
+    ideal_q = -1j * i_signal / (c_over_r * gain_of(MID_GCODE))
+    q_signal = (1 + gain_error) * cmath.exp(1j * math.radians(skew_deg)) * ideal_q
+    r_branch = 0.9 * cmath.exp(-0.25j)
+    c_branch = -1j * c_over_r * r_branch
+
+    def output(gain, phase):
+        return r_branch * i_signal + c_branch * (gain * q_signal + phase * i_signal)
+
+    return r_branch * i_signal, c_branch * gain_of(MID_GCODE) * q_signal, output
 
 
-@pytest.mark.parametrize("g_true, p_true", [(1.07, 0.031), (0.93, -0.052)])
-def test_solve_codes_known_answer(g_true, p_true):
-    parts = image_parts(g_true, p_true, 64)
-    gain, phase = solve_codes(*parts, 64, 0)
-    assert gain == pytest.approx(g_true, rel=1e-9)
-    assert phase == pytest.approx(p_true, abs=1e-9)
+@pytest.mark.parametrize("gain_error, skew_deg", [(0.06, 2.5), (-0.04, -3.0), (0.0, 0.8)])
+def test_solve_nulls_the_image(gain_error, skew_deg):
+    i_only, q_only, output = receiver(gain_error, skew_deg)
+    gain, phase = solve_codes(i_only, q_only, c_over_r=1.05)
+    assert abs(output(gain, phase)) < 1e-9 * abs(i_only)
+    # a stronger Q path wants less gain; a skew wants the phase term that turns it back
+    assert gain == pytest.approx(gain_of(MID_GCODE) / (1 + gain_error), rel=0.01)
+    assert phase == pytest.approx(-math.radians(skew_deg) / 1.05, rel=0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("gain_error, skew_deg", [(0.06, 2.5), (-0.04, -3.0)])
+def test_c_over_r_from_the_parts_is_close_enough(gain_error, skew_deg):
+    # the estimate carries the Q path's gain error, which moves only the small phase term
+    i_only, q_only, output = receiver(gain_error, skew_deg)
+    gain, phase = solve_codes(i_only, q_only)
+    assert 20 * math.log10(2 * abs(i_only) / abs(output(gain, phase))) > 50
+
+
+@pytest.mark.parametrize("error", [0.9, 1.1])
+def test_c_over_r_off_by_ten_percent_leaves_the_image_50_db_down(error):
+    i_only, q_only, output = receiver(0.05, 3.0)
+    true_ratio = abs(q_only) / (gain_of(MID_GCODE) * abs(i_only))
+    gain, phase = solve_codes(i_only, q_only, c_over_r=true_ratio * error)
+    wanted = 2 * abs(i_only)
+    assert 20 * math.log10(wanted / abs(output(gain, phase))) > 50
+
+
+def test_quantised_codes_leave_the_image_far_below_the_row():
+    i_only, q_only, output = receiver(-0.07, -2.2)
+    gcode, pcode = codes_for(*solve_codes(i_only, q_only))
+    wanted = 2 * abs(i_only)
+    assert 20 * math.log10(wanted / abs(output(gain_of(gcode), phase_of(pcode)))) > 45
 
 
 def test_code_law_round_trip():
@@ -40,26 +69,23 @@ def test_codes_clip_at_the_ends():
     assert codes_for(0.1, -1.0) == (0, -64)
 
 
-def test_solve_codes_refuses_bad_input():
-    image_i, image_q, tia_i, tia_q = image_parts(1.0, 0.0, 64)
+def test_solve_refuses_bad_input():
+    i_only, q_only, _ = receiver(0.0, 1.0)
     with pytest.raises(MeasureError):
-        solve_codes(image_i, 0j, tia_i, tia_q, 64, 0)
+        solve_codes(i_only, 0j)
     with pytest.raises(MeasureError):
-        solve_codes(image_i, image_q, tia_i, tia_i * 1.1, 64, 0)
+        solve_codes(complex("nan"), q_only)
     with pytest.raises(MeasureError):
-        solve_codes(image_i, image_q, tia_i, tia_q, 64, 5)
+        solve_codes(i_only, q_only, pcode=5)
+    # a Q-only part along the I signal's C-branch term leaves the phase code undetermined
+    with pytest.raises(MeasureError):
+        solve_codes(i_only, -1j * i_only)
 
 
-def test_wanted_at_new_codes_known_answer():
-    # R-path and C-path parts of the wanted, with the C branch and the I signal known
-    branch_c = 1.7 * cmath.exp(-0.3j)
-    tia_i = 0.03 * cmath.exp(0.2j)
-    tia_q = 0.03 * cmath.exp(0.2j + 1j * math.pi / 2)
-    part_r = 0.025 * cmath.exp(0.9j)
-    part_q = branch_c * gain_of(64) * tia_q
-    cross = branch_c * tia_i
-    for gcode, pcode in ((52, 7), (80, -12)):
-        expected = part_r + branch_c * (gain_of(gcode) * tia_q + phase_of(pcode) * tia_i)
-        got = wanted_at(part_r + part_q, part_q, cross, gcode, pcode)
-        assert abs(got - expected) < 1e-12
-    assert wanted_at(part_r + part_q, part_q, cross, 64, 0) == part_r + part_q
+def test_untrimmed_figure_from_the_parts():
+    # parts that cancel to 1 % of one part leave 46 dB against a wanted of twice a part
+    assert untrimmed(0.03, -0.0297, 0.06, MID_GCODE) == pytest.approx(20 * math.log10(200), abs=1e-9)
+    # a trimmed gain code 10 % above mid means the mid-code wanted was 5 % smaller
+    g = gain_of(MID_GCODE) * 1.1
+    gcode = (g - 0.75) * 254
+    assert untrimmed(0.03, -0.0297, 0.06, gcode) == pytest.approx(20 * math.log10(200 * (1 + 1 / 1.1) / 2), abs=1e-9)

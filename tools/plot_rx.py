@@ -29,11 +29,11 @@ def main():
     axes[1].set_xlabel("time (ns)")
     axes[1].legend(loc="upper right", fontsize=8)
     for ax in axes:
-        for start, label in ((WANTED, "wanted"), (IMAGE, "image")):
-            ax.axvspan(start * 1e9, (start + rx.WINDOW) * 1e9, alpha=0.12)
+        for start, length in (WANTED, IMAGE):
+            ax.axvspan(start * 1e9, (start + length) * 1e9, alpha=0.12)
         ax.grid(alpha=0.3)
-    axes[0].text(WANTED * 1e9 + 5, axes[0].get_ylim()[1] * 0.8, "wanted 915 MHz", fontsize=8)
-    axes[0].text(IMAGE * 1e9 + 5, axes[0].get_ylim()[1] * 0.8, "image 905 MHz", fontsize=8)
+    axes[0].text(WANTED[0] * 1e9 + 5, axes[0].get_ylim()[1] * 0.8, "wanted 915 MHz", fontsize=8)
+    axes[0].text(IMAGE[0] * 1e9 + 5, axes[0].get_ylim()[1] * 0.8, "image 905 MHz", fontsize=8)
     fig.suptitle(args.title, fontsize=10)
     fig.tight_layout()
     fig.savefig(args.out, dpi=80)

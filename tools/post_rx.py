@@ -2,35 +2,37 @@
 import sys
 
 from tools import receiver as rx
-from tools.measure import db, tone
+from tools.measure import db
 
 VA = 3.1623e-3
 LO = 910e6
-WANTED = 200e-9
-# the image window starts 200 ns after the tone changes at 400 ns: some nine time
-# constants of the summing TIA's 9 MHz feedback pole, so the change's transient has died
-IMAGE = 600e-9
 NAMES = ["out", "idiff", "qdiff", "iref", "isup", "lo0"]
+# the wanted over half an IF cycle, then the image over a whole one
+WANTED, IMAGE = rx.windows(rx.LENGTH, rx.WINDOW)
 
 
 def analysis():
-    t, cols = rx.load(rx.run_dir() / "rx.dat", NAMES)
+    folder = rx.run_dir()
+    rx.check_log(folder / "run.log")
+    t, cols = rx.load(folder / "rx.dat", NAMES)
     supply = rx.vdd()
-    ref = rx.settled_reference(t, cols)
-    rx.check_window(t, cols, WANTED, LO, supply, ref, "wanted window")
-    rx.check_window(t, cols, IMAGE, LO, supply, ref, "image window")
+    placed = (WANTED, IMAGE)
+    rx.check_run(t, cols, LO, supply, placed)
     wanted_tia = rx.tia_phasors(t, cols, WANTED)
     rx.check_tia_levels(wanted_tia, rx.tia_phasors(t, cols, IMAGE), "image window")
-    wanted = tone(t, cols["out"], rx.IF, WANTED, WANTED + rx.WINDOW, min_amplitude=1e-6)
-    image = tone(t, cols["out"], rx.IF, IMAGE, IMAGE + rx.WINDOW, min_amplitude=1e-12)
+    rx.check_tia_drift(t, cols, placed)
+    wanted = rx.phasor(t, cols["out"], WANTED, min_amplitude=1e-6)
+    image = rx.phasor(t, cols["out"], IMAGE, min_amplitude=1e-9)
+    rx.check_drift(t, cols["out"], placed, 0.1 * abs(image), "IF output")
+    start, length = WANTED
     i, q = wanted_tia
     return {
         "gain_db": db(wanted / VA),
         "ir_db": db(wanted / image),
-        "power_mw": supply * rx.window_mean(t, cols["isup"], WANTED, WANTED + rx.WINDOW) * 1e3,
+        "power_mw": supply * rx.window_mean(t, cols["isup"], start, start + length) * 1e3,
         "q_lead_deg": rx.wrap(rx.deg(q / i)),
         "tia_i_db": db(i / VA),
-        "cpu_s": rx.cpu_seconds(rx.run_dir() / "run.log"),
+        "cpu_s": rx.cpu_seconds(folder / "run.log"),
     }
 
 

@@ -5,9 +5,17 @@ import sys
 from tools import receiver as rx
 from tools.measure import MeasureError, db, tone
 
-START = 150e-9
+START = 130e-9
 WINDOW = 100e-9
 NAMES = ["port", "source", "iref", "lo0"]
+
+
+def reflection(t, cols, f_rf, start):
+    # whole cycles of f_rf, about 100 ns; products 10 MHz apart then fall within 0.3 % of whole cycles
+    stop = start + round(f_rf * WINDOW) / f_rf
+    port = tone(t, cols["port"], f_rf, start, stop, min_amplitude=1e-4)
+    source = tone(t, cols["source"], f_rf, start, stop, min_amplitude=1e-4)
+    return (2 * port - source) / source
 
 
 def analysis():
@@ -15,15 +23,16 @@ def analysis():
     if not f_rf > 0:
         raise MeasureError("SIGNOFF_F_RF is not set")
     lo = f_rf - rx.IF
-    t, cols = rx.load(rx.run_dir() / "s11.dat", NAMES)
+    folder = rx.run_dir()
+    rx.check_log(folder / "run.log")
+    t, cols = rx.load(folder / "s11.dat", NAMES)
     ref = rx.settled_reference(t, cols)
     rx.check_window(t, cols, START, lo, rx.vdd(), ref, "s11 window", WINDOW)
-    # whole cycles of f_rf, about 100 ns; products 10 MHz apart then fall within 0.3 % of whole cycles
-    cycles = round(f_rf * WINDOW)
-    stop = START + cycles / f_rf
-    port = tone(t, cols["port"], f_rf, START, stop, min_amplitude=1e-4)
-    source = tone(t, cols["source"], f_rf, START, stop, min_amplitude=1e-4)
-    return {"s11_db": db((2 * port - source) / source), "cpu_s": rx.cpu_seconds(rx.run_dir() / "run.log")}
+    gamma = reflection(t, cols, f_rf, START)
+    earlier = reflection(t, cols, f_rf, START - rx.EARLIER)
+    if abs(gamma - earlier) > 0.1 * abs(gamma):
+        raise rx.RunCheckError(f"s11 window: the reflection moved {abs(gamma - earlier):.4f} against 25 ns earlier")
+    return {"s11_db": db(gamma), "cpu_s": rx.cpu_seconds(folder / "run.log")}
 
 
 if __name__ == "__main__":

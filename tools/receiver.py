@@ -7,15 +7,38 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.measure import MeasureError, db, read_columns, tone
+from tools.measure import MeasureError, db, fit_tone, read_columns, tone
 
 IF = 5e6
+# Window lengths: a whole IF cycle for the small image tone, whose DFT rejects the IF's
+# harmonics, and half a cycle (least squares with drift) for tones large enough to ride them.
 WINDOW = 200e-9
+LENGTH = 100e-9
+# Settled starts: lo_en rises some 46 ns in. Windows open FIRST after time zero and SETTLE after a
+# tone or mode change, placed by measured settling.
+FIRST = 200e-9
+SETTLE = 150e-9
+# the drift check compares each window with the same window this much earlier
+EARLIER = 25e-9
 # the reference's design current and the widest corner spread of the constant-gm loop
 REF_DESIGN = 20e-6
 REF_SPREAD = 0.45
 # lowest 5 MHz output of a TIA that counts as a tone (the wanted gives about 30 mV)
 TIA_FLOOR = 1e-3
+
+
+def windows(*lengths):
+    """(start, length) of consecutive windows, each after a change that ends the one before."""
+    placed, start = [], FIRST
+    for length in lengths:
+        placed.append((start, length))
+        start += length + SETTLE
+    return placed
+
+
+def stop_time(placed):
+    start, length = placed[-1]
+    return start + length + 2e-9
 
 
 class RunCheckError(Exception):
@@ -59,10 +82,9 @@ def settled_reference(t, cols):
     return ref
 
 
-def tia_phasors(t, cols, start):
-    stop = start + WINDOW
-    i = tone(t, cols["idiff"], IF, start, stop, min_amplitude=TIA_FLOOR)
-    q = tone(t, cols["qdiff"], IF, start, stop, min_amplitude=TIA_FLOOR)
+def tia_phasors(t, cols, window):
+    i = phasor(t, cols["idiff"], window, min_amplitude=TIA_FLOOR)
+    q = phasor(t, cols["qdiff"], window, min_amplitude=TIA_FLOOR)
     return i, q
 
 
@@ -71,6 +93,62 @@ def check_tia_levels(reference, phasors, name):
         change = db(b / a)
         if abs(change) > 2:
             raise RunCheckError(f"{name}: the {label} TIA output moved {change:+.2f} dB from the wanted window")
+
+
+def phasor(t, v, window, lo=910e6, min_amplitude=0.0):
+    """The IF tone over a window: a DFT over whole cycles, else a fit averaged over one LO period."""
+    start, length = window
+    cycles = length * IF
+    if abs(cycles - round(cycles)) < 1e-6 and round(cycles) >= 1:
+        return tone(t, v, IF, start, start + length, min_amplitude=min_amplitude)
+    return fit_tone(t, v, IF, start, start + length, min_amplitude=min_amplitude, average=1 / lo)
+
+
+def check_drift(t, v, placed, tolerance, name, lo=910e6):
+    """Each window's phasor against the same window EARLIER before: a moving window fails."""
+    for start, length in placed:
+        now = phasor(t, v, (start, length), lo)
+        before = phasor(t, v, (start - EARLIER, length), lo)
+        if abs(now - before) > tolerance:
+            raise RunCheckError(f"{name}: the window at {start * 1e9:.0f} ns moved {abs(now - before) * 1e6:.2f} uV "
+                                f"against {EARLIER * 1e9:.0f} ns earlier, more than {tolerance * 1e6:.2f} uV")
+
+
+def check_tia_drift(t, cols, placed):
+    """TIA outputs: a tenth of the smallest tone read from each."""
+    for label in ("idiff", "qdiff"):
+        smallest = min(abs(phasor(t, cols[label], window)) for window in placed)
+        check_drift(t, cols[label], placed, 0.1 * smallest, label)
+
+
+def check_log(log):
+    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
+    if not text:
+        raise RunCheckError(f"{log}: no simulator log")
+    if "Transient op started" in text:
+        raise RunCheckError(f"{log}: the operating point fell back to a transient one")
+
+
+def check_run(t, cols, lo, vdd, placed):
+    """LO running and reference settled in every window of a settled run."""
+    ref = settled_reference(t, cols)
+    for start, length in placed:
+        check_window(t, cols, start, lo, vdd, ref, f"window at {start * 1e9:.0f} ns", length)
+
+
+def tia_offsets(t, cols):
+    """Mean TIA outputs from 5 ns until the LO starts: the operating point's offsets."""
+    first = first_pulse(t, cols["lo0"])
+    if first < 15e-9:
+        raise RunCheckError(f"lo0 starts at {first * 1e9:.1f} ns, before the offsets can be read")
+    return tuple(window_mean(t, cols[label], 5e-9, first - 2e-9) for label in ("idiff", "qdiff"))
+
+
+def first_pulse(t, lo0, level=0.5):
+    high = np.nonzero(lo0 > level * np.max(lo0))[0]
+    if high.size == 0 or np.max(lo0) < 0.5:
+        raise RunCheckError("lo0 never pulses")
+    return float(t[high[0]])
 
 
 def cpu_seconds(log):

@@ -1,11 +1,11 @@
-"""Production trim of the image rejection: measure at mid codes, compute codes, confirm.
+"""Production trim of the image rejection, on what a tester sees.
 
-At mid codes, run A1 measures the wanted and then the image in normal mode, and run A2,
-beside it, the image in I-only and then in Q-only mode. The I-only and Q-only phasors split
-the image into its I-path and Q-path parts; with the TIA phasors they give the gain and
-phase codes that cancel it, by the vector modulator's code law. Run B, at those codes,
-measures the image. The wanted at those codes follows from run A's phasors by the same law,
-since the codes only scale the Q-path part; its split is checked like the image's.
+Run A holds the image tone at mid codes and reads the test pins in I-only and then in Q-only
+mode. The two phasors, the vector modulator's code law and the C/R ratio that they imply give
+the codes (solve_codes). Run B sets those codes and reads the IF output in normal mode, first
+the image and then the wanted, so the trimmed figure is measured on transistors. Both runs
+start settled from the same operating point and the same mismatch draw, which the TIA offsets
+before the LO starts show.
 """
 import math
 import os
@@ -16,27 +16,21 @@ from pathlib import Path
 import numpy as np
 
 from tools import receiver as rx
-from tools.measure import MeasureError, db, tone
+from tools.measure import MeasureError, db
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches/trim.sp"
 TOP = ROOT / "top/cuemix.spice"
-NAMES = ["out", "idiff", "qdiff", "iref", "lo0"]
+NAMES = ["out", "idiff", "qdiff", "iref", "lo0", "pins"]
 
 LO = 910e6
 VA = 3.1623e-3
 MID_GCODE = 64
 MID_PCODE = 0
-# the DR-10 check: I-only plus Q-only against the normal-mode image
-SPLIT_TOLERANCE = 0.10
-# Each window starts 200 ns after lo_en rises or after the tone or mode changes: some nine
-# time constants of the summing TIA's 9 MHz feedback pole, so the switching transient
-# (as large as the wanted tone) has fallen below 0.01 % of it.
-FIRST = 250e-9
-CHANGE = 450e-9
-SECOND = 650e-9
-STOP = 850e-9
-NEVER = 1.0
+# the row's image rejection; each split part must hold to a tenth of the image that it allows
+ROW_DB = 36.0
+# the same mismatch draw shows as equal TIA offsets before the LO starts
+OFFSET_MATCH = 0.2e-3
 
 
 def gain_of(gcode):
@@ -53,22 +47,25 @@ def codes_for(gain, phase):
     return min(max(gcode, 0), 127), min(max(pcode, -64), 63)
 
 
-def solve_codes(image_i, image_q, tia_i, tia_q, gcode, pcode):
-    """Codes that null the image: g Q + p I = -A_I / H_C, with real g and p.
+def solve_codes(i_only, q_only, gcode=MID_GCODE, pcode=MID_PCODE, c_over_r=None):
+    """Gain and phase settings that null the image, from its I-only and Q-only output phasors.
 
-    image_i, image_q: output phasors of the image in I-only and Q-only mode at the
-    codes (gcode, pcode); tia_i, tia_q: the TIA output phasors of the image.
+    In normal mode the image is i_only + (g/g0) q_only + p X, where X is the I signal through
+    the C branch. The C branch turns its current by -90 degrees against the R branch and scales
+    it by C/R, so X = -j (C/R) i_only. C/R is taken from |q_only| / (g0 |i_only|) unless given;
+    that estimate is off by the I and Q paths' gain mismatch, which moves only the small p term.
     """
     if pcode != 0:
-        raise MeasureError("the first run must hold the phase code at zero")
-    if abs(tia_q) == 0 or abs(tia_i) == 0 or abs(image_q) == 0:
-        raise MeasureError("a TIA or Q-path phasor is zero")
-    branch = image_q / (gain_of(gcode) * tia_q)
-    target = -image_i / branch
-    matrix = np.array([[tia_q.real, tia_i.real], [tia_q.imag, tia_i.imag]])
-    if abs(np.linalg.det(matrix)) < 1e-6 * abs(tia_q) * abs(tia_i):
-        raise MeasureError("I and Q are not in quadrature: no trim solves them")
-    gain, phase = np.linalg.solve(matrix, [target.real, target.imag])
+        raise MeasureError("the split run must hold the phase code at zero")
+    if not (abs(i_only) > 0 and abs(q_only) > 0 and math.isfinite(abs(i_only) + abs(q_only))):
+        raise MeasureError("an I-only or Q-only phasor is zero or not finite")
+    g0 = gain_of(gcode)
+    ratio = abs(q_only) / (g0 * abs(i_only)) if c_over_r is None else c_over_r
+    cross = -1j * ratio * i_only
+    matrix = np.array([[(q_only / g0).real, cross.real], [(q_only / g0).imag, cross.imag]])
+    if abs(np.linalg.det(matrix)) < 1e-3 * abs(q_only / g0) * abs(cross):
+        raise MeasureError("the Q-only part is not across the I signal's C-branch term: no codes solve it")
+    gain, phase = np.linalg.solve(matrix, [-i_only.real, -i_only.imag])
     return float(gain), float(phase)
 
 
@@ -78,115 +75,95 @@ def deck(params):
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
     lines = TEMPLATE.read_text().splitlines()
+    # includes are named from the deck's folder
+    body = [f".include {(TEMPLATE.parent / line.split()[1]).resolve()}" if line.startswith(".include ") else line
+            for line in lines[1:]]
     settings = " ".join(f"{k}={v}" for k, v in params.items())
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {TOP}",
-                      f".param {settings}"] + lines[1:]) + "\n"
+                      f".param {settings}"] + body) + "\n"
 
 
-def wanted_at(wanted, wanted_q, cross, gcode, pcode):
-    """The wanted output at new codes from its mid-code value and its Q-path part.
-
-    The gain code scales the Q-path part; the phase code adds p times the I signal through
-    the C branch (cross, per unit of p).
-    """
-    g_ratio = gain_of(gcode) / gain_of(MID_GCODE)
-    return wanted + (g_ratio - 1) * wanted_q + phase_of(pcode) * cross
-
-
-def prepare(name, params, workdir):
+def simulate(name, params, workdir):
     folder = workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "run.sp").write_text(deck(params))
-    return folder
+    with open(folder / "run.log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if code != 0:
+        raise MeasureError(f"ngspice failed in {folder}, exit {code}")
+    rx.check_log(folder / "run.log")
+    t, cols = rx.load(folder / "trim.dat", NAMES)
+    return t, cols, rx.cpu_seconds(folder / "run.log")
 
 
-def simulate(runs, workdir):
-    """Run each (name, params) side by side and return {name: (t, cols, cpu)}."""
-    started = {}
-    for name, params in runs:
-        folder = prepare(name, params, workdir)
-        log = open(folder / "run.log", "w")
-        started[name] = (folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                       stdout=log, stderr=subprocess.STDOUT))
-    results = {}
-    for name, (folder, log, process) in started.items():
-        code = process.wait()
-        log.close()
-        if code != 0:
-            raise MeasureError(f"ngspice failed in {folder}, exit {code}")
-        t, cols = rx.load(folder / "trim.dat", NAMES)
-        results[name] = (t, cols, rx.cpu_seconds(folder / "run.log"))
-    return results
+# run A: I-only then Q-only, half a cycle each; run B: the image over a whole cycle, then the wanted
+SPLIT = rx.windows(rx.LENGTH, rx.LENGTH)
+CONFIRM = rx.windows(rx.WINDOW, rx.LENGTH)
 
 
-def windows(t, cols, starts, supply):
-    ref = rx.settled_reference(t, cols)
-    for label, start in starts.items():
-        rx.check_window(t, cols, start, LO, supply, ref, f"{label} window")
-    out = {label: tone(t, cols["out"], rx.IF, start, start + rx.WINDOW, min_amplitude=1e-12)
-           for label, start in starts.items()}
-    tia = {label: rx.tia_phasors(t, cols, start) for label, start in starts.items()}
-    return out, tia
+def run_params(placed, gcode, pcode, **changes):
+    first, _ = placed
+    params = dict(lo=LO, va=VA, gcode=gcode, pcode=pcode, f_first=LO - rx.IF, f_second=LO - rx.IF,
+                  tswitch=1.0, mode0_a=0, mode1_a=0, mode0_b=0, mode1_b=0,
+                  t_change=first[0] + first[1], t_stop=rx.stop_time(placed))
+    params.update(changes)
+    return params
 
 
-def split_check(whole, parts, label):
-    miss = abs(sum(parts) - whole) / abs(whole)
-    if miss > SPLIT_TOLERANCE:
-        raise rx.RunCheckError(f"I-only plus Q-only differs from the normal-mode {label} by {miss:.1%}")
-    return miss
+def untrimmed(i_only, q_only, wanted, gcode):
+    """The mid-code figure, derived: the image is the sum of its parts; the wanted at mid codes
+    follows from the trimmed one by the gain code, with its R and C parts equal by design."""
+    wanted_mid = abs(wanted) * (1 + gain_of(MID_GCODE) / gain_of(gcode)) / 2
+    return db(wanted_mid / (i_only + q_only))
 
 
 def analysis():
     workdir = rx.run_dir()
     supply = rx.vdd()
-    wanted_tone, image_tone = LO + rx.IF, LO - rx.IF
-    normal = dict(mode0_a=0, mode1_a=0, mode0_b=0, mode1_b=0, t_mode=NEVER)
-    common = {"lo": LO, "va": VA}
-    mid = dict(common, gcode=MID_GCODE, pcode=MID_PCODE)
 
-    run_a1 = dict(mid, **normal, f_first=wanted_tone, f_second=image_tone, tswitch=CHANGE, t_stop=STOP)
-    run_a2 = dict(mid, mode0_a=1, mode1_a=0, mode0_b=0, mode1_b=1, t_mode=CHANGE,
-                  f_first=image_tone, f_second=image_tone, tswitch=NEVER, t_stop=STOP)
-    runs = simulate([("run_a1", run_a1), ("run_a2", run_a2)], workdir)
-    t, cols, cpu_a1 = runs["run_a1"]
-    out, tia = windows(t, cols, {"wanted": FIRST, "image": SECOND}, supply)
-    t, cols, cpu_a2 = runs["run_a2"]
-    split_out, split_tia = windows(t, cols, {"I-only": FIRST, "Q-only": SECOND}, supply)
-    out.update(split_out)
-    tia.update(split_tia)
-    for label in ("image", "I-only", "Q-only"):
-        rx.check_tia_levels(tia["wanted"], tia[label], f"{label} window")
-    if abs(out["wanted"]) < 1e-6:
-        raise MeasureError("no wanted tone at the IF output")
+    # run A: the image's I and Q parts at the test pins
+    split = run_params(SPLIT, MID_GCODE, MID_PCODE, mode0_a=1, mode1_b=1)
+    t, cols, cpu_a = simulate("run_a", split, workdir)
+    rx.check_run(t, cols, LO, supply, SPLIT)
+    offsets_a = rx.tia_offsets(t, cols)
+    tia_a = [rx.tia_phasors(t, cols, window) for window in SPLIT]
+    rx.check_tia_levels(tia_a[0], tia_a[1], "Q-only window")
+    rx.check_tia_drift(t, cols, SPLIT)
+    i_only = rx.phasor(t, cols["pins"], SPLIT[0], min_amplitude=1e-4)
+    q_only = rx.phasor(t, cols["pins"], SPLIT[1], min_amplitude=1e-4)
+    allowed = 2 * min(abs(i_only), abs(q_only)) * 10 ** (-ROW_DB / 20)
+    rx.check_drift(t, cols["pins"], SPLIT, 0.1 * allowed, "test pins")
 
-    # the image's split, and the wanted's from the same paths scaled by the TIA phasors
-    image_i, image_q = out["I-only"], out["Q-only"]
-    (tia_i_w, tia_q_w), (tia_i_m, _), (_, tia_q_m) = tia["wanted"], tia["I-only"], tia["Q-only"]
-    wanted_i = image_i * tia_i_w / tia_i_m
-    wanted_q = image_q * tia_q_w / tia_q_m
-    split = split_check(out["image"], (image_i, image_q), "image")
-    split_check(out["wanted"], (wanted_i, wanted_q), "wanted")
-
-    gain, phase = solve_codes(image_i, image_q, tia_i_m, tia_q_m, MID_GCODE, MID_PCODE)
+    gain, phase = solve_codes(i_only, q_only)
     gcode, pcode = codes_for(gain, phase)
-    cross = image_q / (gain_of(MID_GCODE) * tia_q_m) * tia_i_w
-    wanted_trimmed = wanted_at(out["wanted"], wanted_q, cross, gcode, pcode)
 
-    run_b = dict(common, **normal, gcode=gcode, pcode=pcode, f_first=image_tone, f_second=image_tone,
-                 tswitch=NEVER, t_stop=FIRST + rx.WINDOW)
-    t, cols, cpu_b = simulate([("run_b", run_b)], workdir)["run_b"]
-    trimmed, tia_b = windows(t, cols, {"image": FIRST}, supply)
-    rx.check_tia_levels(tia["image"], tia_b["image"], "trimmed image window")
+    # run B: image then wanted at the IF output, at the chosen codes
+    (image_window, wanted_window) = CONFIRM
+    confirm = run_params(CONFIRM, gcode, pcode, tswitch=image_window[0] + image_window[1], f_second=LO + rx.IF)
+    t, cols, cpu_b = simulate("run_b", confirm, workdir)
+    rx.check_run(t, cols, LO, supply, CONFIRM)
+    offsets_b = rx.tia_offsets(t, cols)
+    moved = max(abs(a - b) for a, b in zip(offsets_a, offsets_b))
+    if moved > OFFSET_MATCH:
+        raise rx.RunCheckError(f"the TIA offsets differ by {moved * 1e3:.3f} mV between the runs: not one mismatch draw")
+    tia_b = [rx.tia_phasors(t, cols, window) for window in CONFIRM]
+    rx.check_tia_levels(tia_b[1], tia_b[0], "trimmed image window")
+    rx.check_tia_drift(t, cols, CONFIRM)
+    image = rx.phasor(t, cols["out"], image_window, min_amplitude=1e-9)
+    wanted = rx.phasor(t, cols["out"], wanted_window, min_amplitude=1e-4)
+    rx.check_drift(t, cols["out"], CONFIRM, 0.1 * abs(image), "IF output")
+
     return {
-        "ir_db": db(wanted_trimmed / trimmed["image"]),
-        "ir_untrimmed_db": db(out["wanted"] / out["image"]),
-        "gain_db": db(wanted_trimmed / VA),
-        "wanted_shift_db": db(wanted_trimmed / out["wanted"]),
-        "split_pct": split * 100,
+        "ir_db": db(wanted / image),
+        "ir_untrimmed_db": untrimmed(i_only, q_only, wanted, gcode),
+        "gain_db": db(wanted / VA),
         "gcode": gcode,
         "pcode": pcode,
-        "cpu_s": cpu_a1 + cpu_a2 + cpu_b,
+        "pcode_room": 64 - abs(pcode) if pcode < 0 else 63 - pcode,
+        "c_over_r": abs(q_only) / (gain_of(MID_GCODE) * abs(i_only)),
+        "offset_match_mv": moved * 1e3,
+        "cpu_s": cpu_a + cpu_b,
     }
 
 

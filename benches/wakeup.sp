@@ -1,0 +1,45 @@
+wakeup: power-up of the whole receiver from en low, wanted tone; supply current with en low, time to a settled IF output
+.include ../top/cuemix.spice
+.include ../top/start_state.spice
+.include clk2x.spice
+.include codes.spice
+.param gcode=52 pcode=0
+.param lo=910e6 va=3.1623m ten=20n tstop=620n
+
+* supply and control pins
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
+vmode1 mode1 0 0
+vmode0 mode0 0 0
+
+* antenna: wanted tone, -40 dBm available
+vrf emf 0 sin(0 {2*va} {lo+5e6})
+rsrc emf pad 50
+cpad pad 0 0.2p
+
+xtop pad clk2x_p clk2x_n en mode1 mode0 g6 g5 g4 g3 g2 g1 g0 p6 p5 p4 p3 p2 p1 p0
++ ifp ifn tpp tpn vdd 0 cuemix
+cifp ifp 0 2p
+cifn ifn 0 2p
+ctpp tpp 0 10p
+ctpn tpn 0 10p
+
+.option klu
+.save v(ifp) v(ifn) v(xtop.xmix.x0.gate) i(vdd) v(xtop.rf) v(xtop.xsum.vr06) v(xtop.xsum.mid_p)
+.save v(xtop.xtiai.vref) v(xtop.ip) v(xtop.in) @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+.tran 25p {tstop}
+.control
+run
+let out = v(ifp) - v(ifn)
+let isup = -i(vdd)
+let lo0 = v(xtop.xmix.x0.gate)
+let iref = @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+let rf_cm = v(xtop.rf)
+let sum_ref = v(xtop.xsum.vr06)
+let c_bias = v(xtop.xsum.mid_p)
+let tia_ref = v(xtop.xtiai.vref)
+let tia_cm = (v(xtop.ip) + v(xtop.in))/2
+wrdata wakeup.dat out isup lo0 iref rf_cm sum_ref c_bias tia_ref tia_cm
+rusage all
+.endc
+.end

@@ -1,0 +1,48 @@
+"""The receiver decks' tone change and stop times agree with the windows that their scripts read."""
+import re
+from pathlib import Path
+
+import pytest
+
+from tools import post_rx, post_tpin
+from tools import receiver as rx
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def deck_params(name):
+    text = (BENCHES / name).read_text()
+    found = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", text):
+        for key, value in re.findall(r"(\w+)=(\S+)", line):
+            found[key] = value
+    return found
+
+
+def seconds(value):
+    scale = {"n": 1e-9, "p": 1e-12, "u": 1e-6}
+    match = re.fullmatch(r"([0-9.]+)([npu]?)", value)
+    if not match:
+        raise ValueError(f"not a time: {value}")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def test_rx_changes_tone_after_the_wanted_window_and_runs_past_the_image():
+    params = deck_params("rx.sp")
+    start, length = post_rx.WANTED
+    assert seconds(params["tswitch"]) == pytest.approx(start + length)
+    assert seconds(params["tstop"]) == pytest.approx(rx.stop_time((post_rx.WANTED, post_rx.IMAGE)))
+    assert post_rx.IMAGE[0] - seconds(params["tswitch"]) == pytest.approx(rx.SETTLE)
+
+
+def test_tpin_runs_past_its_window():
+    assert seconds(deck_params("tpin.sp")["tstop"]) == pytest.approx(rx.stop_time((post_tpin.WINDOW,)))
+
+
+def test_windows_start_after_the_lo_and_after_each_change():
+    placed = rx.windows(rx.LENGTH, rx.WINDOW, rx.LENGTH)
+    assert placed[0] == (rx.FIRST, rx.LENGTH)
+    assert placed[1][0] == pytest.approx(rx.FIRST + rx.LENGTH + rx.SETTLE)
+    assert placed[2][0] == pytest.approx(placed[1][0] + rx.WINDOW + rx.SETTLE)
+    # the drift check's earlier window must still follow the change before it
+    assert rx.SETTLE - rx.EARLIER > 100e-9

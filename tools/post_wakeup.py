@@ -1,0 +1,63 @@
+"""wakeup: supply current with en low and the receiver's wake-up time, from benches/wakeup.sp."""
+import sys
+
+import numpy as np
+
+from tools import receiver as rx
+from tools.measure import MeasureError
+
+LO = 910e6
+EN_RISE = 20e-9
+STEP = 5e-9
+# the IF amplitude must stay within this share of its settled value
+BAND = 0.01
+# the slow nodes that the bench follows, and the band each must reach
+NODES = {"rf_cm": 1e-3, "sum_ref": 0.1e-3, "c_bias": 1e-3, "tia_ref": 0.1e-3, "tia_cm": 1e-3}
+NAMES = ["out", "isup", "lo0", "iref", *NODES]
+
+
+def amplitude_track(t, v, first, last):
+    starts = np.arange(first, last + 1e-15, STEP)
+    return starts, np.array([abs(rx.phasor(t, v, (start, rx.LENGTH))) for start in starts])
+
+
+def wake_time(starts, amplitude, band=BAND):
+    """Time from en rising to the start of the first window after which every window stays
+    within band of the last one. The last 50 ns of windows must agree to a fifth of the band,
+    or the run is too short to call its end settled."""
+    final = amplitude[-1]
+    if not final > 0:
+        raise MeasureError("no IF tone at the end of the run")
+    tail = amplitude[starts >= starts[-1] - 50e-9]
+    if np.max(np.abs(tail - final)) > 0.2 * band * final:
+        raise MeasureError("the IF amplitude still moves at the end of the run: the run is too short")
+    outside = np.nonzero(np.abs(amplitude - final) > band * final)[0]
+    settled = starts[0] if outside.size == 0 else starts[outside[-1] + 1]
+    return max(0.0, settled - EN_RISE)
+
+
+def node_settle(t, v, band):
+    """Time from en rising until a node stays within band (volts) of its final level."""
+    final = rx.window_mean(t, v, t[-1] - 10e-9, t[-1])
+    late = np.nonzero((np.abs(v - final) > band) & (t >= EN_RISE))[0]
+    return 0.0 if late.size == 0 else max(0.0, float(t[late[-1]]) - EN_RISE)
+
+
+def analysis():
+    folder = rx.run_dir()
+    rx.check_log(folder / "run.log")
+    t, cols = rx.load(folder / "wakeup.dat", NAMES)
+    off = rx.window_mean(t, cols["isup"], 2e-9, 2e-9 + 16 / LO)
+    if rx.pulses(t, cols["lo0"], 0, EN_RISE, rx.vdd() / 2):
+        raise rx.RunCheckError("lo0 pulses while en is low")
+    starts, amplitude = amplitude_track(t, cols["out"], EN_RISE, t[-1] - rx.LENGTH - 1e-9)
+    figures = {"off_current_ua": off * 1e6, "wake_us": wake_time(starts, amplitude) * 1e6,
+               "lo_start_ns": (rx.first_pulse(t, cols["lo0"]) - EN_RISE) * 1e9}
+    for name, band in NODES.items():
+        figures[f"{name}_settle_ns"] = node_settle(t, cols[name], band) * 1e9
+    figures["cpu_s"] = rx.cpu_seconds(folder / "run.log")
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(rx.main(analysis))
