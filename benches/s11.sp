@@ -2,7 +2,7 @@ s11: input reflection at the antenna port, receiver up to the vector modulator, 
 .include ../cells/rfin.spice
 .include clk2x.spice
 .param f_rf=915e6
-.param lo={f_rf-5e6} va=3.1623m tstop=232n
+.param lo={f_rf-5e6} va=3.1623m tstop=202n
 
 * supply and control pins
 vdd vdd 0 {vdd}
@@ -52,7 +52,8 @@ cw_lo270 lo270_pre 0 45f
 .ic v(xclk.en0)=0 v(xclk.xen0.x)={vdd} v(xclk.ens)=0 v(xclk.xens.x)={vdd}
 .ic v(xclk.q1)=0 v(xclk.q2)=0 v(xclk.q3)=0
 
-.option klu
+* reltol 2e-3 holds the settled output to 0.02 % and Q/I to 0.05 % and 0.01 degrees against 1e-3 at ss_hot
+.option klu reltol=2e-3
 .save v(pad) v(emf) v(xmix.x0.gate) @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 .tran 25p {tstop}
 .control

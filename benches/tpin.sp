@@ -24,7 +24,8 @@ cifn ifn 0 2p
 ctpp tpp 0 10p
 ctpn tpn 0 10p
 
-.option klu
+* reltol 2e-3 holds the settled output to 0.02 % and Q/I to 0.05 % and 0.01 degrees against 1e-3 at ss_hot
+.option klu reltol=2e-3
 .save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 .tran 25p {tstop}

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the specification, the
 architecture and the locked limits and working concrete cases by hand. A second reading
-of the plan added R-1 and R-2. Each row gives the failing case, how bad it is, what was
+of the plan added R-1 and R-2. The first landing (the whole receiver on the schematic at
+four corners) was read again with its waveforms and short runs at corners outside the
+locked set, which gave L-1 to L-8. Each row gives the failing case, how bad it is, what was
 changed, and the bench or run that now covers it. "Open" in the last column means the
 covering run is not built yet; such items stand in ``signoff/pending``.
 
@@ -91,12 +93,11 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - The untrimmed figure from a summed I-only and Q-only image assumes the modes share
        one operating point.
      - margin (printed figure)
-     - Each trim job measures the normal-mode wanted and image at mid codes, then the
-       image in I-only and Q-only mode, and fails if their sum differs from the
-       normal-mode image by more than 10 %.
-     - ``trim`` at every corner and sample. The check fires in the sign-off run (13 to
-       31 % at tt and ss_hot): the I-only part is taken before the receiver has settled
-       from start-up (see Design failures). Image rejection after trim is open.
+     - Superseded by L-5: the trim no longer runs a normal-mode image at mid codes. Its
+       confirming run measures the trimmed image and wanted directly, so a split that does
+       not add up shows as a poor trimmed figure. The untrimmed figure is derived from the
+       split and the measured wanted and is said to be.
+     - ``trim`` at every corner and sample
    * - R-1
      - The start-up bench compared the reference with its own settled value. A
        beta-multiplier stuck at zero current is "settled" from the start, so the row
@@ -115,3 +116,67 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        OTA input makes up the 230 ohm, and the TIA gain is checked against an upper
        bound as well.
      - ``blk_tia_zin`` (``gain_db`` between 18 and 23 dB)
+   * - L-1
+     - The trim read the I-only part and the trimmed image 250 ns after en rose, while the
+       IF output's DC still ramped, and computed the trimmed wanted from the code law.
+     - false pass or fail (binding row)
+     - Settled starts (L-2), both confirming windows measured, and every window checked
+       against the same window 25 ns earlier (a tenth of the smallest tone read from that
+       node).
+     - ``trim`` at every corner and sample
+   * - L-2
+     - Every receiver bench powered up inside its run, so slow reference and common-mode
+       nodes still moved in the windows. S11 read 0.25 to 0.3 dB optimistic at ss_hot.
+     - margin (reported figures)
+     - rx, s11, tpin and trim start from the operating point with en high, ctrl and the
+       divider held in reset by ``.ic``. A settled start then showed the RF node at 0.21 V
+       behind the input capacitor, which dragged the baseband for 400 ns once the LO
+       started: a 20 kohm resistor across each switch holds it at the baseband level.
+       Power-up stays shown by a wake-up bench.
+     - ``rx``, ``s11``, ``tpin``, ``trim``; ``wakeup`` at every corner
+   * - L-3
+     - At crossed corners (fs, 85 C, 1.71 V; ff, 85 C, 1.71 V) the TIA input impedance left
+       its budget and the CMFB pairs and cascodes of the TIA, vm and summing TIA lost their
+       headroom.
+     - blocks function at supported conditions
+     - See the README's crossed-corner section for what was mended and what stays listed.
+     - ``make crossed`` (``benches/crossed.toml``); rows with ``at`` on ``op`` and
+       ``blk_tia_zin`` where the sign-off reaches the case
+   * - L-4
+     - The noise estimate froze one mixer path, so the source saw the TIA's 230 ohm and the
+       25 pF input capacitor directly and the figure read 32 dB.
+     - wrong figure (stretch row)
+     - Not mended yet: the 4-path equivalent source comes with the model.
+     - Open (``noise`` still prints the frozen-path figure)
+   * - L-5
+     - The trim solved its codes from the TIA outputs, which a tester cannot see, and
+       combined phasors of separate runs.
+     - production procedure not producible
+     - The image's I-only and Q-only parts are read at the test pins in one run, phase
+       referred to the RF source. The phase code's I-signal term uses the C/R ratio that
+       the two parts imply; a test shows that 10 % error in it leaves the image more than
+       50 dB down.
+     - ``trim``; ``tests/test_trim.py``
+   * - L-6
+     - en low left the vector modulator on (774 uA, tail gate floating), and a fallen-back
+       operating point went unnoticed.
+     - product bug; false operating points
+     - en gates i_en, q_en and tbuf_en in ctrl, so the vector modulator's own off state
+       applies. Every receiver run fails where its log shows a transient operating point.
+     - ``wakeup`` (supply current with en low) at every corner; every receiver run
+   * - L-7
+     - The switch-gate edge was 59.5 to 59.7 ps at ss_hot with mismatch, before any drawn
+       wiring, and the block testbench left out the 45 fF LO line of the top level.
+     - margin at layout
+     - Larger final inverter and pre-driver, and the LO line on the testbench: 47.6 ps at
+       ss_hot, 48.1 to 48.3 ps with mismatch. The spacing with mismatch (up to 1.6 degrees)
+       is left to the phase code, whose room the trim prints.
+     - ``blk_clkgen_pulses``; ``trim.pcode_room``
+   * - L-8
+     - CI took 6,990 s of 7,200 s on 8 cores; a 2-core machine would need about 6 hours.
+     - CI cannot land on a 2-core machine
+     - Settled starts, windows placed by measured settling, half-cycle windows for the
+       large tones, two-run trim jobs, a breakpoint-free clk2x source and reltol 2e-3.
+       The README gives the CPU time per bench and the gap that remains.
+     - ``.ci/run`` prints its CPU total against the budget; ``tools/cpu.py`` per bench
+

@@ -32,7 +32,7 @@ def test_rx_changes_tone_after_the_wanted_window_and_runs_past_the_image():
     start, length = post_rx.WANTED
     assert seconds(params["tswitch"]) == pytest.approx(start + length)
     assert seconds(params["tstop"]) == pytest.approx(rx.stop_time((post_rx.WANTED, post_rx.IMAGE)))
-    assert post_rx.IMAGE[0] - seconds(params["tswitch"]) == pytest.approx(rx.SETTLE)
+    assert post_rx.IMAGE[0] - seconds(params["tswitch"]) == pytest.approx(rx.SETTLE_IMAGE)
 
 
 def test_tpin_runs_past_its_window():
@@ -42,7 +42,8 @@ def test_tpin_runs_past_its_window():
 def test_windows_start_after_the_lo_and_after_each_change():
     placed = rx.windows(rx.LENGTH, rx.WINDOW, rx.LENGTH)
     assert placed[0] == (rx.FIRST, rx.LENGTH)
-    assert placed[1][0] == pytest.approx(rx.FIRST + rx.LENGTH + rx.SETTLE)
+    assert placed[1][0] == pytest.approx(rx.FIRST + rx.LENGTH + rx.SETTLE_IMAGE)
     assert placed[2][0] == pytest.approx(placed[1][0] + rx.WINDOW + rx.SETTLE)
+    assert rx.windows(rx.WINDOW)[0] == (rx.FIRST_IMAGE, rx.WINDOW)
     # the drift check's earlier window must still follow the change before it
     assert rx.SETTLE - rx.EARLIER > 100e-9

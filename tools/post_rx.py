@@ -9,6 +9,7 @@ LO = 910e6
 NAMES = ["out", "idiff", "qdiff", "iref", "isup", "lo0"]
 # the wanted over half an IF cycle, then the image over a whole one
 WANTED, IMAGE = rx.windows(rx.LENGTH, rx.WINDOW)
+READ = ["out", "idiff", "qdiff"]
 
 
 def analysis():
@@ -16,14 +17,13 @@ def analysis():
     rx.check_log(folder / "run.log")
     t, cols = rx.load(folder / "rx.dat", NAMES)
     supply = rx.vdd()
-    placed = (WANTED, IMAGE)
-    rx.check_run(t, cols, LO, supply, placed)
-    wanted_tia = rx.tia_phasors(t, cols, WANTED)
-    rx.check_tia_levels(wanted_tia, rx.tia_phasors(t, cols, IMAGE), "image window")
-    rx.check_tia_drift(t, cols, placed)
-    wanted = rx.phasor(t, cols["out"], WANTED, min_amplitude=1e-6)
-    image = rx.phasor(t, cols["out"], IMAGE, min_amplitude=1e-9)
-    rx.check_drift(t, cols["out"], placed, 0.1 * abs(image), "IF output")
+    rx.check_run(t, cols, LO, supply, (WANTED, IMAGE))
+    first = rx.read(t, cols, WANTED, READ)
+    second = rx.read(t, cols, IMAGE, READ)
+    wanted_tia = rx.tia_phasors(first)
+    rx.check_tia_levels(wanted_tia, rx.tia_phasors(second), "image window")
+    wanted = rx.require(first["out"], 1e-6, "wanted tone")
+    image = rx.require(second["out"], 1e-9, "image tone")
     start, length = WANTED
     i, q = wanted_tia
     return {

@@ -5,16 +5,18 @@ import sys
 from tools import receiver as rx
 from tools.measure import MeasureError, db, tone
 
-START = 130e-9
+START = 100e-9
 WINDOW = 100e-9
 NAMES = ["port", "source", "iref", "lo0"]
 
 
 def reflection(t, cols, f_rf, start):
-    # whole cycles of f_rf, about 100 ns; products 10 MHz apart then fall within 0.3 % of whole cycles
+    # whole cycles of f_rf, about 100 ns; products 10 MHz apart then fall within 0.3 % of whole cycles.
+    # The port carries the switches' 4 x LO harmonics up to 18 GHz, which 32 points a cycle would
+    # fold into the tone (0.46 dB of scatter between windows at ss_hot, 0.03 dB with 128).
     stop = start + round(f_rf * WINDOW) / f_rf
-    port = tone(t, cols["port"], f_rf, start, stop, min_amplitude=1e-4)
-    source = tone(t, cols["source"], f_rf, start, stop, min_amplitude=1e-4)
+    port = tone(t, cols["port"], f_rf, start, stop, min_amplitude=1e-4, points_per_cycle=128)
+    source = tone(t, cols["source"], f_rf, start, stop, min_amplitude=1e-4, points_per_cycle=128)
     return (2 * port - source) / source
 
 

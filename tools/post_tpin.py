@@ -13,14 +13,11 @@ def analysis():
     folder = rx.run_dir()
     rx.check_log(folder / "run.log")
     t, cols = rx.load(folder / "tpin.dat", NAMES)
-    placed = (WINDOW,)
-    rx.check_run(t, cols, LO, rx.vdd(), placed)
-    rx.tia_phasors(t, cols, WINDOW)
-    rx.check_tia_drift(t, cols, placed)
-    core = rx.phasor(t, cols["out"], WINDOW, min_amplitude=1e-4)
-    pins = rx.phasor(t, cols["pins"], WINDOW, min_amplitude=1e-6)
-    rx.check_drift(t, cols["out"], placed, 0.1 * abs(core), "IF output")
-    rx.check_drift(t, cols["pins"], placed, 0.1 * abs(pins), "test pins")
+    rx.check_run(t, cols, LO, rx.vdd(), (WINDOW,))
+    found = rx.read(t, cols, WINDOW, ["out", "pins", "idiff", "qdiff"])
+    rx.tia_phasors(found)
+    core = rx.require(found["out"], 1e-4, "IF output tone")
+    pins = rx.require(found["pins"], 1e-6, "test-pin tone")
     return {"error_db": db(pins / core), "cpu_s": rx.cpu_seconds(folder / "run.log")}
 
 

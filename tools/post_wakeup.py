@@ -7,6 +7,7 @@ from tools import receiver as rx
 from tools.measure import MeasureError
 
 LO = 910e6
+CLOCK_START = 5 / LO
 EN_RISE = 20e-9
 STEP = 5e-9
 # the IF amplitude must stay within this share of its settled value
@@ -47,11 +48,13 @@ def analysis():
     folder = rx.run_dir()
     rx.check_log(folder / "run.log")
     t, cols = rx.load(folder / "wakeup.dat", NAMES)
-    off = rx.window_mean(t, cols["isup"], 2e-9, 2e-9 + 16 / LO)
+    static = rx.window_mean(t, cols["isup"], 1e-9, CLOCK_START - 0.5e-9)
+    clocked = rx.window_mean(t, cols["isup"], CLOCK_START + 2e-9, CLOCK_START + 2e-9 + 8 / LO)
     if rx.pulses(t, cols["lo0"], 0, EN_RISE, rx.vdd() / 2):
         raise rx.RunCheckError("lo0 pulses while en is low")
     starts, amplitude = amplitude_track(t, cols["out"], EN_RISE, t[-1] - rx.LENGTH - 1e-9)
-    figures = {"off_current_ua": off * 1e6, "wake_us": wake_time(starts, amplitude) * 1e6,
+    figures = {"off_current_ua": static * 1e6, "off_clocked_ua": clocked * 1e6,
+               "wake_us": wake_time(starts, amplitude) * 1e6,
                "lo_start_ns": (rx.first_pulse(t, cols["lo0"]) - EN_RISE) * 1e9}
     for name, band in NODES.items():
         figures[f"{name}_settle_ns"] = node_settle(t, cols[name], band) * 1e9

@@ -14,10 +14,14 @@ IF = 5e6
 # harmonics, and half a cycle (least squares with drift) for tones large enough to ride them.
 WINDOW = 200e-9
 LENGTH = 100e-9
-# Settled starts: lo_en rises some 46 ns in. Windows open FIRST after time zero and SETTLE after a
-# tone or mode change, placed by measured settling.
+# Settled starts: lo_en rises some 46 ns in. Half-cycle windows open FIRST after time zero and
+# SETTLE after a tone or mode change; whole-cycle image windows need the large tones' transient
+# 0.1 % lower still and open FIRST_IMAGE and SETTLE_IMAGE after. Placed by measured settling at
+# ss_hot, the slowest corner.
 FIRST = 200e-9
 SETTLE = 150e-9
+FIRST_IMAGE = 240e-9
+SETTLE_IMAGE = 210e-9
 # the drift check compares each window with the same window this much earlier
 EARLIER = 25e-9
 # the reference's design current and the widest corner spread of the constant-gm loop
@@ -29,10 +33,15 @@ TIA_FLOOR = 1e-3
 
 def windows(*lengths):
     """(start, length) of consecutive windows, each after a change that ends the one before."""
-    placed, start = [], FIRST
+    placed, end = [], 0.0
     for length in lengths:
+        whole = length >= WINDOW
+        if placed:
+            start = end + (SETTLE_IMAGE if whole else SETTLE)
+        else:
+            start = FIRST_IMAGE if whole else FIRST
         placed.append((start, length))
-        start += length + SETTLE
+        end = start + length
     return placed
 
 
@@ -82,10 +91,8 @@ def settled_reference(t, cols):
     return ref
 
 
-def tia_phasors(t, cols, window):
-    i = phasor(t, cols["idiff"], window, min_amplitude=TIA_FLOOR)
-    q = phasor(t, cols["qdiff"], window, min_amplitude=TIA_FLOOR)
-    return i, q
+def tia_phasors(found):
+    return require(found["idiff"], TIA_FLOOR, "I TIA tone"), require(found["qdiff"], TIA_FLOOR, "Q TIA tone")
 
 
 def check_tia_levels(reference, phasors, name):
@@ -104,21 +111,24 @@ def phasor(t, v, window, lo=910e6, min_amplitude=0.0):
     return fit_tone(t, v, IF, start, start + length, min_amplitude=min_amplitude, average=1 / lo)
 
 
-def check_drift(t, v, placed, tolerance, name, lo=910e6):
-    """Each window's phasor against the same window EARLIER before: a moving window fails."""
-    for start, length in placed:
-        now = phasor(t, v, (start, length), lo)
-        before = phasor(t, v, (start - EARLIER, length), lo)
-        if abs(now - before) > tolerance:
-            raise RunCheckError(f"{name}: the window at {start * 1e9:.0f} ns moved {abs(now - before) * 1e6:.2f} uV "
-                                f"against {EARLIER * 1e9:.0f} ns earlier, more than {tolerance * 1e6:.2f} uV")
+def read(t, cols, window, nodes, lo=910e6):
+    """Phasors of the named signals over one window. Each must agree with the same window
+    EARLIER before to a tenth of the smallest tone read here, or the window is still moving."""
+    now = {node: phasor(t, cols[node], window, lo) for node in nodes}
+    tolerance = 0.1 * min(abs(value) for value in now.values())
+    start, length = window
+    for node in nodes:
+        moved = abs(now[node] - phasor(t, cols[node], (start - EARLIER, length), lo))
+        if moved > tolerance:
+            raise RunCheckError(f"{node}: the window at {start * 1e9:.0f} ns moved {moved * 1e6:.2f} uV against "
+                                f"{EARLIER * 1e9:.0f} ns earlier, more than {tolerance * 1e6:.2f} uV")
+    return now
 
 
-def check_tia_drift(t, cols, placed):
-    """TIA outputs: a tenth of the smallest tone read from each."""
-    for label in ("idiff", "qdiff"):
-        smallest = min(abs(phasor(t, cols[label], window)) for window in placed)
-        check_drift(t, cols[label], placed, 0.1 * smallest, label)
+def require(value, floor, name):
+    if not abs(value) >= floor:
+        raise MeasureError(f"no {name}: {abs(value):.3g} is below {floor:.3g}")
+    return value
 
 
 def check_log(log):

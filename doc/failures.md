@@ -169,3 +169,18 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: 0.58 to 1.30 degrees at ss_hot and up to 1.57 degrees at ss_cold with four mismatch samples, against the 0.5 degree row, which is judged at nominal.
 - Cause: mismatch in the input clock buffers and the NAND3 clock devices moves lo90 and lo270 against lo0 and lo180. The drivers and final inverters add almost nothing (one sample with each group's mismatch removed in turn).
 - Fix: none in the circuit. The phase code absorbs it, and the trim prints the room left in the phase code. Doubling the first two buffer stages gave 0.40 to 0.95 degrees for 0.26 mW but moved the width by about 1 %.
+
+## receiver: RF node left at 0.21 V while the LO is gated
+- Failed: with the receiver started settled at ss_hot, S11 at 902 MHz still moved from -9.9 to -9.5 dB between 150 and 290 ns, and the wanted output carried a 0.3 % bump until some 340 ns.
+- Cause: while the LO is gated every switch is off, so the RF node behind the 25 pF input capacitor had no DC path but junction leakage and sat at 0.21 V in the operating point. The first LO pulses shared its charge with the baseband, which pulled the baseband common mode down by 60 mV; it recovered with a time constant of about 75 ns.
+- Fix: a 20 kohm res_high_po resistor across each switch holds the RF node at the baseband common mode while the LO is gated. The four together shunt the port with 5 kohm.
+
+## simulation: a longer time step broke the I/Q balance
+- Failed: with the breakpoint-free clock source, a maximum step of 50 ps moved Q/I by 5.7 % and 1.8 degrees at ss_hot, and 34 ps (16 steps a clk2x period) by 0.3 % and 1 degree, against 25 ps on the same circuit.
+- Cause: the 32 ps clock edges are not resolved, and the error differs between the phases.
+- Fix: the maximum step stays at 25 ps. The breakpoint-free source and reltol 2e-3 at 25 ps agree with the pulse source at reltol 1e-3 to 0.02 % in the output, 0.05 % and 0.01 degrees in Q/I, and 0.1 % in a 2.9 mV image (ss_hot, same circuit), and take 28,000 time points for 700 ns instead of 55,600.
+
+## measurement: half-cycle windows scatter on the image
+- Failed: a half-cycle least-squares window read the 2.9 mV image at ss_hot with about 40 uV of scatter from one window to the next, against 8 uV for a whole-cycle DFT.
+- Cause: the IF output holds harmonics of 5 MHz (35 MHz among them) at some 30 uV, which a whole cycle rejects and half a cycle does not.
+- Fix: every image window is a whole IF cycle; half-cycle windows read only the wanted and the I-only and Q-only parts, where the scatter is 0.1 % or less.
