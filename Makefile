@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cuemix.toml
 CORNER ?= tt
 
-.PHONY: all deps tables test rx bench signoff clean
+.PHONY: all deps tables test rx bench signoff crossed clean
 
 all: tables test
 
@@ -30,6 +30,10 @@ bench: deps
 
 signoff: deps
 	signoff run $(CONFIG)
+
+# the block benches at the crossed corners, outside CI
+crossed: deps
+	signoff run benches/crossed.toml
 
 clean:
 	rm -rf build

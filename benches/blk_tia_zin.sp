@@ -32,7 +32,7 @@ echo "power_mw = $&power_mw"
 
 * headroom of every device that must stay saturated
 let worst = 10
-foreach d xinp.msky130_fd_pr__pfet_01v8_lvt xinn.msky130_fd_pr__pfet_01v8_lvt xtail.msky130_fd_pr__pfet_01v8 xtc.msky130_fd_pr__pfet_01v8 xlp0.msky130_fd_pr__nfet_01v8_lvt xln0.msky130_fd_pr__nfet_01v8_lvt xcsp.msky130_fd_pr__nfet_01v8_lvt xcsn.msky130_fd_pr__nfet_01v8_lvt xldp.msky130_fd_pr__pfet_01v8 xldn.msky130_fd_pr__pfet_01v8 xca.msky130_fd_pr__pfet_01v8_lvt xcb.msky130_fd_pr__pfet_01v8_lvt xct.msky130_fd_pr__pfet_01v8 xctc.msky130_fd_pr__pfet_01v8 xbn.msky130_fd_pr__nfet_01v8_lvt xbn2.msky130_fd_pr__nfet_01v8_lvt xbn3.msky130_fd_pr__nfet_01v8_lvt
+foreach d xinp.msky130_fd_pr__pfet_01v8_lvt xinn.msky130_fd_pr__pfet_01v8_lvt xtail.msky130_fd_pr__pfet_01v8 xtc.msky130_fd_pr__pfet_01v8 xlp0.msky130_fd_pr__nfet_01v8_lvt xln0.msky130_fd_pr__nfet_01v8_lvt xcsp.msky130_fd_pr__nfet_01v8_lvt xcsn.msky130_fd_pr__nfet_01v8_lvt xldp.msky130_fd_pr__pfet_01v8 xldn.msky130_fd_pr__pfet_01v8 xca.msky130_fd_pr__pfet_01v8_lvt xcb.msky130_fd_pr__pfet_01v8_lvt xct.msky130_fd_pr__pfet_01v8 xbn.msky130_fd_pr__nfet_01v8_lvt xbn2.msky130_fd_pr__nfet_01v8_lvt xbn3.msky130_fd_pr__nfet_01v8_lvt
   let margin = abs(@m.xdut.{$d}[vds]) - abs(@m.xdut.{$d}[vdsat])
   if margin < worst
     let worst = margin

@@ -4,7 +4,7 @@ tpin: test mode, wanted tone, test-pin output over core output, each pin into 10
 .include clk2x.spice
 .include codes.spice
 .param gcode=52 pcode=0
-.param lo=910e6 va=3.1623m tstop=302n
+.param lo=910e6 va=3.1623m tstop=352n
 
 * supply and control pins
 vdd vdd 0 {vdd}

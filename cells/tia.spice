@@ -132,10 +132,16 @@ xcbbp inp vss sky130_fd_pr__cap_mim_m3_1 w=98.5 l=98.5 $ 20 pF
 xcbbn inn vss sky130_fd_pr__cap_mim_m3_1 w=98.5 l=98.5
 
 * CMFB sense
+* The sense is lifted a fifth of the way to vdd, in resistors and in capacitors alike, and
+* the reference with it, so the outputs still settle at vdd/3. At 0.57 V the lvt pair's gates
+* sat below its diode loads and the pair went into triode where its |V_T| is small (fast
+* pfet, hot).
 xrcmp outp cms vss sky130_fd_pr__res_high_po_0p35 l=40 $ 40 kohm
 xccmp outp cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrcmn outn cms vss sky130_fd_pr__res_high_po_0p35 l=40
 xccmn outn cms sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrcmu vdd cms vss sky130_fd_pr__res_high_po_0p35 l=80 $ four times the sense pair in parallel
+xccmu vdd cms sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the sense capacitors
 ccms cms vss 5f
 * loop probe, 0 V and 0 A: a wire in every other run
 vlp_cm cms cmg 0
@@ -143,18 +149,18 @@ ilp_cm vss cmg 0
 
 * CMFB amplifier
 * The CMFB tail is a fifth of the main tail on the same bias, so the first-stage loads take
-* exactly half the tail each when the CMFB pair is balanced.
-xct cmid btail vdd vdd sky130_fd_pr__pfet_01v8 w=179.2 l=1 nf=28 ad=25.98 as=27.84 pd=187.3 ps=200.7
-xctc ctail vcas cmid cmid sky130_fd_pr__pfet_01v8 w=179.2 l=1 nf=28 ad=25.98 as=27.84 pd=187.3 ps=200.7
+* exactly half the tail each when the CMFB pair is balanced. It has no cascode: the lifted
+* pair leaves no room for one at ss_cold, and its V_DS error only offsets the CM by millivolts.
+xct ctail btail vdd vdd sky130_fd_pr__pfet_01v8 w=179.2 l=1 nf=28 ad=25.98 as=27.84 pd=187.3 ps=200.7
 xca cmc cmg ctail ctail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ gm/ID 10
 xcb cmr vref ctail ctail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 xda cmc cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xdb cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * common-mode reference
-* vdd/3 from a divider: 0.6 V at 1.8 V, 0.57 V at 1.71 V
-xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=120
-xrbot vref vrb vss sky130_fd_pr__res_high_po_0p35 l=59
+* vdd/3 lifted as the sense is: 0.2 vdd + 0.8 vdd/3
+xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=96
+xrbot vref vrb vss sky130_fd_pr__res_high_po_0p35 l=83
 xrsw vrb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 .ends tia

@@ -7,27 +7,33 @@ xnpb pb ib vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=1
 xppb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 9 at 20 uA
 xpct ctail pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* output common-mode reference, vdd/6
+* output common-mode reference
+* The outputs settle at vdd/6, but the sense is lifted a fifth of the way to vdd, so the
+* reference is the vdd/3 tap. At vdd/6 the lvt pair's gates sat below its diode loads and
+* the pair dropped into triode where its |V_T| is small (fast pfet, hot).
 xrv1 vdd vdiv1 vss sky130_fd_pr__res_high_po_0p35 l=40
 xrv2 vdiv1 vdiv2 vss sky130_fd_pr__res_high_po_0p35 l=40
 xrv3 vdiv2 vdiv3 vss sky130_fd_pr__res_high_po_0p35 l=40
-xrv4 vdiv3 vdiv4 vss sky130_fd_pr__res_high_po_0p35 l=40
-xrv5 vdiv4 vref vss sky130_fd_pr__res_high_po_0p35 l=40
-xrv6 vref vref_b vss sky130_fd_pr__res_high_po_0p35 l=40
+xrv4 vdiv3 vref vss sky130_fd_pr__res_high_po_0p35 l=40
+xrv5 vref vdiv5 vss sky130_fd_pr__res_high_po_0p35 l=40
+xrv6 vdiv5 vref_b vss sky130_fd_pr__res_high_po_0p35 l=40
 xnvref vref_b en_any vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcvref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * common-mode sense
 * The Q' pair gets the same sense resistors, left unused, so all four outputs see one load.
+* The lift resistor is four times the sense pair in parallel, a fifth of the way to vdd.
 xrs_iop iop sense vss sky130_fd_pr__res_high_po_0p35 l=100
 xrs_ion ion sense vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs_up vdd sense vss sky130_fd_pr__res_high_po_0p35 l=200
 xrs_qop qop qsense vss sky130_fd_pr__res_high_po_0p35 l=100
 xrs_qon qon qsense vss sky130_fd_pr__res_high_po_0p35 l=100
+xrs_qup vdd qsense vss sky130_fd_pr__res_high_po_0p35 l=200
 
 * CMFB amplifier driving the tail gates
 * The loop sets every tail so that the I' outputs sit at vdd/6; ib only biases
 * this amplifier, so the cell currents follow R_L rather than the reference.
-xpc1 ca sense ctail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 14 at 10 uA, lvt for the 0.3 V inputs
+xpc1 ca sense ctail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 14 at 10 uA, lvt for the 0.6 V inputs
 xpc2 cb vref ctail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnca ca ca vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion keeps the pair out of triode
 xncb cb cb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -132,9 +138,9 @@ csqm_b sqm_b vss 10f
 * Q LSB cell, bits 0 to 3: the same blocks at 1/508 each
 * Keep every segment at 4 fingers or more, because narrower devices fall into
 * other model bins and their current density differs by tens of percent.
-xtql_a sql_a pt vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ 3.6 uA
-xtql_b sql_b pt vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xrdql sql_a sql_b vss sky130_fd_pr__res_high_po_0p35 l=128.4
+xtql_a sql_a pt vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 7 uA, twice the first cut, whose sparse blocks sat 0.1 V below their gates at fs, 85 C
+xtql_b sql_b pt vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xrdql sql_a sql_b vss sky130_fd_pr__res_high_po_0p35 l=138.4 $ longer for the same weight at twice the current
 xmg0_a qa0 bqp sql_a sql_a sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 xmg0_b qb0 bqn sql_b sql_b sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 xmg1_a qa1 bqp sql_a sql_a sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 nf=8 ad=2.088 as=2.61 pd=16.72 ps=20.9
@@ -190,9 +196,9 @@ cspm_a spm_a vss 5f
 cspm_b spm_b vss 5f
 
 * p LSB cell, bits 0 to 3 and the fixed -1 block, so p = pcode*tan(5 deg)/64
-xtpl_a spl_a pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 1.3 uA
-xtpl_b spl_b pt vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xrdpl spl_a spl_b vss sky130_fd_pr__res_high_po_0p35 l=371
+xtpl_a spl_a pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 8 uA, six times the first cut for headroom as in the Q LSB cell
+xtpl_b spl_b pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xrdpl spl_a spl_b vss sky130_fd_pr__res_high_po_0p35 l=422 $ longer for the same weight at six times the current
 xmp0_a pa0 bip spl_a spl_a sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 xmp0_b pb0 bin spl_b spl_b sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.35 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 xmp1_a pa1 bip spl_a spl_a sky130_fd_pr__pfet_01v8_lvt w=14.4 l=0.35 nf=8 ad=2.088 as=2.61 pd=16.72 ps=20.9

@@ -40,10 +40,12 @@ def test_tpin_runs_past_its_window():
 
 
 def test_windows_start_after_the_lo_and_after_each_change():
-    placed = rx.windows(rx.LENGTH, rx.WINDOW, rx.LENGTH)
-    assert placed[0] == (rx.FIRST, rx.LENGTH)
-    assert placed[1][0] == pytest.approx(rx.FIRST + rx.LENGTH + rx.SETTLE_IMAGE)
+    placed = rx.windows("tone", "image", "tone")
+    assert placed[0] == (rx.FIRST, rx.WINDOW)
+    assert placed[1][0] == pytest.approx(rx.FIRST + rx.WINDOW + rx.SETTLE_IMAGE)
     assert placed[2][0] == pytest.approx(placed[1][0] + rx.WINDOW + rx.SETTLE)
-    assert rx.windows(rx.WINDOW)[0] == (rx.FIRST_IMAGE, rx.WINDOW)
+    assert rx.windows("image")[0] == (rx.FIRST_IMAGE, rx.WINDOW)
+    with pytest.raises(KeyError):
+        rx.windows("wanted")
     # the drift check's earlier window must still follow the change before it
     assert rx.SETTLE - rx.EARLIER > 100e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools.measure import MeasureError, crossing, fit_tone, phase_margin, read_complex, settle_time, tian, tone
+from tools.measure import MeasureError, crossing, phase_margin, read_complex, settle_time, tian, tone
 
 CASES = Path(__file__).parent / "cases"
 
@@ -194,75 +194,3 @@ def test_crossing_of_ramp():
     assert crossing(t, 1.8 * t / 1e-6, 1.71) == pytest.approx(0.95e-6, rel=1e-6)
     with pytest.raises(MeasureError):
         crossing(t, 1.7 * t / 1e-6, 1.71)
-
-
-# least-squares tone over half a cycle
-
-def test_fit_tone_half_cycle_with_drift():
-    t = uneven_time(400e-9, 6000)
-    v = 0.9 + 2e4 * t + 0.03 * np.cos(2 * math.pi * 5e6 * t + math.radians(-130))
-    a = fit_tone(t, v, 5e6, 150e-9, 250e-9)
-    assert abs(a) == pytest.approx(0.03, rel=1e-4)
-    assert math.degrees(np.angle(a)) == pytest.approx(-130, abs=0.01)
-
-
-def test_fit_tone_sine_lags_cosine():
-    t = np.linspace(0, 300e-9, 9001)
-    a = fit_tone(t, 0.01 * np.sin(2 * math.pi * 5e6 * t), 5e6, 200e-9, 300e-9)
-    assert math.degrees(np.angle(a)) == pytest.approx(-90, abs=0.01)
-    assert abs(a) == pytest.approx(0.01, rel=1e-4)
-
-
-def test_fit_tone_holds_through_lo_ripple():
-    # clock feedthrough at 2 x LO and LO, ten times the tone, must not move it by 0.1 %
-    t = np.linspace(0, 400e-9, 160001)
-    ripple = 0.3 * np.cos(2 * math.pi * 1.82e9 * t + 0.3) + 0.2 * np.cos(2 * math.pi * 910e6 * t)
-    v = 0.6 + 0.03 * np.cos(2 * math.pi * 5e6 * t + 1.1) + ripple
-    a = fit_tone(t, v, 5e6, 180e-9, 280e-9, points=4000, average=1 / 910e6)
-    assert abs(a - 0.03 * np.exp(1.1j)) < 0.001 * 0.03
-    # the same without the average misses by far more, which is why the benches use it
-    b = fit_tone(t, v, 5e6, 180e-9, 280e-9, points=4000)
-    assert abs(b - 0.03 * np.exp(1.1j)) > 0.01 * 0.03
-
-
-def test_fit_tone_average_keeps_the_tone():
-    t = uneven_time(400e-9, 40000)
-    v = 0.03 * np.cos(2 * math.pi * 5e6 * t - 2.0) - 3e4 * t
-    a = fit_tone(t, v, 5e6, 100e-9, 200e-9, average=1 / 910e6)
-    assert abs(a - 0.03 * np.exp(-2.0j)) < 1e-4 * 0.03
-
-
-def test_fit_tone_agrees_with_the_dft_over_a_cycle():
-    t = uneven_time(1e-6, 8000)
-    v = 0.2 + 0.05 * np.cos(2 * math.pi * 5e6 * t + 0.7) + 0.01 * np.cos(2 * math.pi * 15e6 * t)
-    a = fit_tone(t, v, 5e6, 200e-9, 400e-9)
-    b = tone(t, v, 5e6, 200e-9, 400e-9)
-    assert abs(a - b) < 2e-4 * 0.05
-
-
-def test_fit_tone_absent_fails():
-    t = np.linspace(0, 200e-9, 2001)
-    with pytest.raises(MeasureError, match="no tone"):
-        fit_tone(t, 0.4 + 1e5 * t, 5e6, 50e-9, 150e-9, min_amplitude=1e-6)
-
-
-@pytest.mark.parametrize("t, v, window", [
-    ([], [], (0, 1e-7)),
-    (np.linspace(0, 1e-6, 101), np.full(101, np.nan), (0, 1e-6)),
-    (np.linspace(0, 1e-6, 101), np.zeros(100), (0, 1e-6)),
-    (np.linspace(0, 1e-6, 101), np.zeros(101), (0, 2e-6)),
-    (np.linspace(0, 1e-6, 1001), np.zeros(1001), (0, 50e-9)),
-    (np.linspace(1e-6, 0, 1001), np.zeros(1001), (0, 200e-9)),
-])
-def test_fit_tone_garbled_input_fails(t, v, window):
-    with pytest.raises(MeasureError):
-        fit_tone(t, v, 5e6, *window)
-
-
-def test_fit_tone_average_outside_the_data_fails():
-    t = np.linspace(0, 200e-9, 4001)
-    v = np.cos(2 * math.pi * 5e6 * t)
-    with pytest.raises(MeasureError, match="outside"):
-        fit_tone(t, v, 5e6, 0, 100e-9, average=1 / 910e6)
-    with pytest.raises(MeasureError, match="does not suit"):
-        fit_tone(t, v, 5e6, 50e-9, 150e-9, average=20e-9)

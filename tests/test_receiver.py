@@ -14,12 +14,11 @@ def tones(big, small, decay=0.0):
     return {"a": big * np.cos(2 * math.pi * 5e6 * T) + moving, "b": small * np.cos(2 * math.pi * 5e6 * T - 1.0)}
 
 
-def test_read_known_phasors_in_whole_and_half_cycles():
+def test_read_known_phasors():
     cols = tones(0.05, 0.0005)
-    for window in ((240e-9, 200e-9), (200e-9, 100e-9)):
-        found = rx.read(T, cols, window, ["a", "b"])
-        assert abs(found["a"] - 0.05) < 1e-4 * 0.05
-        assert abs(found["b"] - 0.0005 * np.exp(-1j)) < 1e-3 * 0.0005
+    found = rx.read(T, cols, (240e-9, 200e-9), ["a", "b"])
+    assert abs(found["a"] - 0.05) < 1e-4 * 0.05
+    assert abs(found["b"] - 0.0005 * np.exp(-1j)) < 1e-3 * 0.0005
 
 
 @pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
@@ -28,9 +27,9 @@ def test_read_holds_every_tone_to_a_tenth_of_the_smallest(order):
     # but not below a tenth of the small one
     cols = tones(0.05, 0.0005, decay=0.2e-3 * math.exp(100e-9 / 20e-9))
     with pytest.raises(rx.RunCheckError, match="moved"):
-        rx.read(T, cols, (100e-9, 100e-9), order)
-    # the same transient is gone by 300 ns
-    rx.read(T, cols, (300e-9, 100e-9), order)
+        rx.read(T, cols, (100e-9, 200e-9), order)
+    # the same transient is gone by 280 ns
+    rx.read(T, cols, (280e-9, 200e-9), order)
 
 
 def test_read_of_a_missing_tone_fails():

@@ -69,57 +69,6 @@ def tone(t, v, freq, start, stop, min_amplitude=0.0, points_per_cycle=32):
     return phasor
 
 
-def fit_tone(t, v, freq, start, stop, min_amplitude=0.0, points=400, average=0.0):
-    """Complex amplitude of the tone at freq in v(t) over [start, stop], by least squares.
-
-    The fit holds the tone, a constant and a straight-line drift, so a window may be shorter
-    than a cycle (half a cycle of the IF is the usual use). The phase is a cosine's, as in tone().
-
-    The fit's drift term turns clock ripple near the window's ends into error, so with average = T
-    (one LO period) the samples are first averaged over T, which nulls every harmonic of 1/T, and
-    the tone's own small loss in that average is divided out.
-    """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 4:
-        raise MeasureError("time and value must be equal 1-D arrays of four points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("a sample is not finite")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time runs backwards")
-    if freq <= 0 or stop <= start:
-        raise MeasureError("frequency and window must be positive")
-    if start < t[0] - 1e-15 or stop > t[-1] + 1e-15:
-        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the data {t[0]:g}..{t[-1]:g} s")
-    cycles = (stop - start) * freq
-    if cycles < 0.5 - 1e-6:
-        raise MeasureError(f"the window holds {cycles:.3f} cycles of {freq:g} Hz, less than half a cycle")
-    inside = np.count_nonzero((t >= start) & (t <= stop))
-    if inside < 16:
-        raise MeasureError(f"{inside} samples in the window are too few for a fit")
-
-    if average < 0 or average > 0.1 * (stop - start):
-        raise MeasureError(f"an average over {average:g} s does not suit a {stop - start:g} s window")
-    if average and (start - average / 2 < t[0] - 1e-15 or stop + average / 2 > t[-1] + 1e-15):
-        raise MeasureError("the average reaches outside the data")
-
-    # uniform grid, so every part of the window weighs the same
-    grid = start + (stop - start) * (np.arange(points) + 0.5) / points
-    if average:
-        area = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
-        samples = (np.interp(grid + average / 2, t, area) - np.interp(grid - average / 2, t, area)) / average
-    else:
-        samples = np.interp(grid, t, v)
-    phase = 2 * math.pi * freq * grid
-    middle = (grid - 0.5 * (start + stop)) / (stop - start)
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(points), middle])
-    (a, b, _, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    phasor = complex(a, -b) / (np.sinc(freq * average) if average else 1.0)
-    if abs(phasor) < min_amplitude:
-        raise MeasureError(f"no tone at {freq:g} Hz: {abs(phasor):.3g} is below {min_amplitude:.3g}")
-    return phasor
-
-
 def db(x):
     x = abs(x)
     if not math.isfinite(x) or x <= 0:

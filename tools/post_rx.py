@@ -7,8 +7,7 @@ from tools.measure import db
 VA = 3.1623e-3
 LO = 910e6
 NAMES = ["out", "idiff", "qdiff", "iref", "isup", "lo0"]
-# the wanted over half an IF cycle, then the image over a whole one
-WANTED, IMAGE = rx.windows(rx.LENGTH, rx.WINDOW)
+WANTED, IMAGE = rx.windows("tone", "image")
 READ = ["out", "idiff", "qdiff"]
 
 

@@ -6,7 +6,8 @@ from tools.measure import db
 
 LO = 910e6
 NAMES = ["out", "idiff", "qdiff", "iref", "pins", "lo0"]
-(WINDOW,) = rx.windows(rx.LENGTH)
+# one dB is the row, so the window opens earlier than the others
+(WINDOW,) = rx.windows("tone", first=150e-9)
 
 
 def analysis():

@@ -19,7 +19,7 @@ NAMES = ["out", "isup", "lo0", "iref", *NODES]
 
 def amplitude_track(t, v, first, last):
     starts = np.arange(first, last + 1e-15, STEP)
-    return starts, np.array([abs(rx.phasor(t, v, (start, rx.LENGTH))) for start in starts])
+    return starts, np.array([abs(rx.phasor(t, v, (start, rx.WINDOW))) for start in starts])
 
 
 def wake_time(starts, amplitude, band=BAND):
@@ -52,7 +52,7 @@ def analysis():
     clocked = rx.window_mean(t, cols["isup"], CLOCK_START + 2e-9, CLOCK_START + 2e-9 + 8 / LO)
     if rx.pulses(t, cols["lo0"], 0, EN_RISE, rx.vdd() / 2):
         raise rx.RunCheckError("lo0 pulses while en is low")
-    starts, amplitude = amplitude_track(t, cols["out"], EN_RISE, t[-1] - rx.LENGTH - 1e-9)
+    starts, amplitude = amplitude_track(t, cols["out"], EN_RISE, t[-1] - rx.WINDOW - 1e-9)
     figures = {"off_current_ua": static * 1e6, "off_clocked_ua": clocked * 1e6,
                "wake_us": wake_time(starts, amplitude) * 1e6,
                "lo_start_ns": (rx.first_pulse(t, cols["lo0"]) - EN_RISE) * 1e9}

@@ -7,17 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.measure import MeasureError, db, fit_tone, read_columns, tone
+from tools.measure import MeasureError, db, read_columns, tone
 
 IF = 5e6
-# Window lengths: a whole IF cycle for the small image tone, whose DFT rejects the IF's
-# harmonics, and half a cycle (least squares with drift) for tones large enough to ride them.
+# Every window is one IF cycle, whose DFT rejects the IF's harmonics. Settled starts: lo_en rises
+# some 46 ns in. Windows on the large tones open FIRST after time zero and SETTLE after a tone or
+# mode change; image windows need the large tones' transient 0.1 % lower still and open
+# FIRST_IMAGE and SETTLE_IMAGE after. Placed by measured settling at ss_hot, the slowest corner.
 WINDOW = 200e-9
-LENGTH = 100e-9
-# Settled starts: lo_en rises some 46 ns in. Half-cycle windows open FIRST after time zero and
-# SETTLE after a tone or mode change; whole-cycle image windows need the large tones' transient
-# 0.1 % lower still and open FIRST_IMAGE and SETTLE_IMAGE after. Placed by measured settling at
-# ss_hot, the slowest corner.
 FIRST = 200e-9
 SETTLE = 150e-9
 FIRST_IMAGE = 240e-9
@@ -31,17 +28,18 @@ REF_SPREAD = 0.45
 TIA_FLOOR = 1e-3
 
 
-def windows(*lengths):
-    """(start, length) of consecutive windows, each after a change that ends the one before."""
+def windows(*kinds, first=FIRST):
+    """(start, length) of consecutive windows ("tone" or "image"), each after a change that ends
+    the one before."""
     placed, end = [], 0.0
-    for length in lengths:
-        whole = length >= WINDOW
+    for kind in kinds:
+        image = {"tone": False, "image": True}[kind]
         if placed:
-            start = end + (SETTLE_IMAGE if whole else SETTLE)
+            start = end + (SETTLE_IMAGE if image else SETTLE)
         else:
-            start = FIRST_IMAGE if whole else FIRST
-        placed.append((start, length))
-        end = start + length
+            start = FIRST_IMAGE if image else first
+        placed.append((start, WINDOW))
+        end = start + WINDOW
     return placed
 
 
@@ -102,23 +100,20 @@ def check_tia_levels(reference, phasors, name):
             raise RunCheckError(f"{name}: the {label} TIA output moved {change:+.2f} dB from the wanted window")
 
 
-def phasor(t, v, window, lo=910e6, min_amplitude=0.0):
-    """The IF tone over a window: a DFT over whole cycles, else a fit averaged over one LO period."""
+def phasor(t, v, window):
+    """The IF tone over a window of whole IF cycles."""
     start, length = window
-    cycles = length * IF
-    if abs(cycles - round(cycles)) < 1e-6 and round(cycles) >= 1:
-        return tone(t, v, IF, start, start + length, min_amplitude=min_amplitude)
-    return fit_tone(t, v, IF, start, start + length, min_amplitude=min_amplitude, average=1 / lo)
+    return tone(t, v, IF, start, start + length)
 
 
-def read(t, cols, window, nodes, lo=910e6):
+def read(t, cols, window, nodes):
     """Phasors of the named signals over one window. Each must agree with the same window
     EARLIER before to a tenth of the smallest tone read here, or the window is still moving."""
-    now = {node: phasor(t, cols[node], window, lo) for node in nodes}
+    now = {node: phasor(t, cols[node], window) for node in nodes}
     tolerance = 0.1 * min(abs(value) for value in now.values())
     start, length = window
     for node in nodes:
-        moved = abs(now[node] - phasor(t, cols[node], (start - EARLIER, length), lo))
+        moved = abs(now[node] - phasor(t, cols[node], (start - EARLIER, length)))
         if moved > tolerance:
             raise RunCheckError(f"{node}: the window at {start * 1e9:.0f} ns moved {moved * 1e6:.2f} uV against "
                                 f"{EARLIER * 1e9:.0f} ns earlier, more than {tolerance * 1e6:.2f} uV")

@@ -79,10 +79,30 @@ def read_values(path):
     return values, units
 
 
+TRIM = ["ir_db", "ir_untrimmed_db", "gain_db", "gcode", "pcode", "pcode_room", "c_over_r", "offset_match_mv"]
+
+
+def trim_table(spec):
+    """One line a trim job: corner and sample, then the figures that its command printed."""
+    logs = sorted(Path(spec).glob("trim/*/command.log"))
+    if not logs:
+        raise SystemExit(f"{spec}: no trim jobs")
+    print("| corner, sample | " + " | ".join(TRIM) + " |")
+    print("|---|" + "---|" * len(TRIM))
+    for log in logs:
+        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+        cells = [found.get(name, "-") for name in TRIM]
+        print(f"| {log.parent.name.replace('_sample_', ', ')} | " + " | ".join(cells) + " |")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("spec", help="the run's spec folder, holding values.csv")
+    ap.add_argument("--trim", action="store_true", help="the trim jobs' figures instead of the rows")
     args = ap.parse_args()
+    if args.trim:
+        trim_table(args.spec)
+        return 0
     values, units = read_values(Path(args.spec) / "values.csv")
     status = read_status(Path(args.spec) / "table.md")
     print("| row | limit | " + " | ".join(CORNERS) + " | unit | status in the run |")

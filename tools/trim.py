@@ -1,6 +1,6 @@
 """Production trim of the image rejection, on what a tester sees.
 
-Run A holds the image tone at mid codes and reads the test pins in I-only and then in Q-only
+Run A holds the image tone at mid codes and reads the test pins in Q-only and then in I-only
 mode. The two phasors, the vector modulator's code law and the C/R ratio that they imply give
 the codes (solve_codes). Run B sets those codes and reads the IF output in normal mode, first
 the image and then the wanted, so the trimmed figure is measured on transistors. Both runs
@@ -95,9 +95,11 @@ def simulate(name, params, workdir):
     return t, cols, rx.cpu_seconds(folder / "run.log")
 
 
-# run A: I-only then Q-only, half a cycle each; run B: the image over a whole cycle, then the wanted
-SPLIT = rx.windows(rx.LENGTH, rx.LENGTH)
-CONFIRM = rx.windows(rx.WINDOW, rx.LENGTH)
+# Run A reads Q-only first: the C branch's bias settles with its mode from the operating point,
+# and the change to I-only leaves the R branch, which has no slow node, to be read. Run B reads
+# the image and then the wanted.
+SPLIT = rx.windows("tone", "tone")
+CONFIRM = rx.windows("image", "tone")
 
 
 def run_params(placed, gcode, pcode, **changes):
@@ -121,14 +123,14 @@ def analysis():
     supply = rx.vdd()
 
     # run A: the image's I and Q parts at the test pins
-    split = run_params(SPLIT, MID_GCODE, MID_PCODE, mode0_a=1, mode1_b=1)
+    split = run_params(SPLIT, MID_GCODE, MID_PCODE, mode1_a=1, mode0_b=1)
     t, cols, cpu_a = simulate("run_a", split, workdir)
     rx.check_run(t, cols, LO, supply, SPLIT)
     offsets_a = rx.tia_offsets(t, cols)
     parts = [rx.read(t, cols, window, ["pins", "idiff", "qdiff"]) for window in SPLIT]
-    rx.check_tia_levels(rx.tia_phasors(parts[0]), rx.tia_phasors(parts[1]), "Q-only window")
-    i_only = rx.require(parts[0]["pins"], 1e-4, "I-only tone")
-    q_only = rx.require(parts[1]["pins"], 1e-4, "Q-only tone")
+    rx.check_tia_levels(rx.tia_phasors(parts[0]), rx.tia_phasors(parts[1]), "I-only window")
+    q_only = rx.require(parts[0]["pins"], 1e-4, "Q-only tone")
+    i_only = rx.require(parts[1]["pins"], 1e-4, "I-only tone")
 
     gain, phase = solve_codes(i_only, q_only)
     gcode, pcode = codes_for(gain, phase)

@@ -180,7 +180,34 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Cause: the 32 ps clock edges are not resolved, and the error differs between the phases.
 - Fix: the maximum step stays at 25 ps. The breakpoint-free source and reltol 2e-3 at 25 ps agree with the pulse source at reltol 1e-3 to 0.02 % in the output, 0.05 % and 0.01 degrees in Q/I, and 0.1 % in a 2.9 mV image (ss_hot, same circuit), and take 28,000 time points for 700 ns instead of 55,600.
 
-## measurement: half-cycle windows scatter on the image
-- Failed: a half-cycle least-squares window read the 2.9 mV image at ss_hot with about 40 uV of scatter from one window to the next, against 8 uV for a whole-cycle DFT.
-- Cause: the IF output holds harmonics of 5 MHz (35 MHz among them) at some 30 uV, which a whole cycle rejects and half a cycle does not.
-- Fix: every image window is a whole IF cycle; half-cycle windows read only the wanted and the I-only and Q-only parts, where the scatter is 0.1 % or less.
+## measurement: half-cycle windows scatter
+- Failed: a half-cycle least-squares window (tone, constant and drift, averaged over one LO period) read the 2.9 mV image at ss_hot with about 40 uV of scatter from one window to the next, against 8 uV for a whole-cycle DFT. With mismatch at tt it read the TIA outputs with 3 to 8 % of scatter.
+- Cause: the outputs hold harmonics of 5 MHz (10, 15 and 35 MHz among them), which a whole cycle rejects and half a cycle does not. Adding harmonics to the fit made it worse (condition number 280 to 13,000).
+- Fix: every window is a whole IF cycle, and the fit was taken out again.
+
+## tia, vm, sumtia: CMFB pairs in triode at fs and ff, 85 C
+- Failed: -105 mV (tia), -101 mV (vm) and -79 mV (sumtia) of V_DS - V_DSAT at fs, 85 C, 1.71 V with resistors low; -84, -82 and -39 mV with resistors high.
+- Cause: the lvt pfet's |V_T| falls to about 0.1 to 0.2 V there, and each pair's gates sat at the low output level, below its nfet diode loads.
+- Fix: sense and reference are lifted together (TIA and vm a fifth of the way to vdd, sumtia scaled by 5/6 instead of 2/3). The TIA's CMFB tail cascode had no room left at cold and was removed. Worst margins over 14 crossings: 57, 53.5 and 62 mV.
+
+## sumtia: output cascodes at -77 mV at ff, 85 C, 1.71 V
+- Cause: the narrow 1 um bias diode gave the source devices up to 0.59 V, and the 28 um cascodes needed 0.34 V of V_DSAT.
+- Fix: 56 um cascodes and a 2 um diode.
+
+## sumtia: NMOS cascode at 7 mV at fs, 85 C
+- Cause: the 0.42 um cascode-bias diode put its gate near 1.46 V.
+- Fix: a 0.84 um diode, and one more fixed-sink finger to bring the IF common mode back from 0.94 to 0.914 V.
+
+## vm: LSB cells at 32 to 43 mV at fs, 85 C
+- Cause: at 1.3 to 3.6 uA the LSB cells' sources sat below their gates.
+- Fix: tails six times (p LSB) and twice (Q LSB) larger, with longer degeneration.
+
+## tia: input impedance outside its budget where resistors run against transistors
+- Failed: 188.7 ohm at ss, -40 C with resistors low, and 276.8 ohm at ff, 85 C with resistors high, against 195.5 to 264.5 ohm.
+- Cause: res_high_po moves about 14 % with its own corner, and the kit narrows the poly with fast transistors, which the narrow 0p35 units use to centre the locked corners. The crossings reverse that. The spread over every combination is 1.42 to 1.47 against the budget's 1.35.
+- Fix: not found. Wide units (0p69, 1p41, 2p85) gave 1.42 to 1.44 over the crossings but pushed ff_cold to 189 ohm. Listed as open.
+
+## vm: code law at fs and ff, 85 C
+- Failed: gain law 1.41 % at fs, 85 C (1.70 % after the LSB change) against 1 %, and phase law 0.225 degrees at ff, 85 C with resistors high (0.246 after) against 0.2.
+- Cause: not found; the cells' Gm ratios drift where the lvt gm falls.
+- Fix: none yet. Listed as open.
