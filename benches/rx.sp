@@ -4,7 +4,7 @@ rx: whole receiver, wanted 915 MHz then image 905 MHz, codes by hand; starts set
 .include clk2x.spice
 .include codes.spice
 .param gcode=52 pcode=0
-.param lo=910e6 va=3.1623m tswitch=400n tstop=812n
+.param lo=910e6 va=3.1623m tswitch=360n tstop=772n
 
 * supply and control pins
 vdd vdd 0 {vdd}

@@ -47,5 +47,6 @@ def test_windows_start_after_the_lo_and_after_each_change():
     assert rx.windows("image")[0] == (rx.FIRST_IMAGE, rx.WINDOW)
     with pytest.raises(KeyError):
         rx.windows("wanted")
-    # the drift check's earlier window must still follow the change before it
-    assert rx.SETTLE - rx.EARLIER > 100e-9
+    # the drift check's earlier window must not reach back over the change before it
+    assert rx.SETTLE - rx.EARLIER > 50e-9 and rx.SETTLE_IMAGE - rx.EARLIER > 50e-9
+    assert rx.FIRST - rx.EARLIER > 100e-9

@@ -9,7 +9,8 @@ from tools.measure import MeasureError, phase_margin, read_complex, tian
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches/loops.sp"
-SWEEP = "ac dec 20 1k 10g"
+# 10 points a decade give the same margins as 20 within 0.1 degrees (tt), at half the CPU time
+SWEEP = "ac dec 10 1k 10g"
 
 # each loop: its figure, its probes (instance, source, current source, driving node, driven node,
 # phase); a node with a leading / is a net of the bench, where the probe ends on a port

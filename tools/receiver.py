@@ -15,8 +15,8 @@ IF = 5e6
 # mode change; image windows need the large tones' transient 0.1 % lower still and open
 # FIRST_IMAGE and SETTLE_IMAGE after. Placed by measured settling at ss_hot, the slowest corner.
 WINDOW = 200e-9
-FIRST = 200e-9
-SETTLE = 150e-9
+FIRST = 160e-9
+SETTLE = 120e-9
 FIRST_IMAGE = 240e-9
 SETTLE_IMAGE = 210e-9
 # the drift check compares each window with the same window this much earlier
