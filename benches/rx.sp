@@ -1,10 +1,10 @@
-rx: whole receiver, wanted 915 MHz then image 905 MHz, codes by hand; starts settled from the operating point with en high, ctrl and the divider in reset
+rx: whole receiver, image 905 MHz then wanted 915 MHz, codes by hand; starts settled from the operating point with en high, ctrl and the divider in reset
 .include ../top/cuemix.spice
 .include ../top/start_state.spice
 .include clk2x.spice
 .include codes.spice
 .param gcode=52 pcode=0
-.param lo=910e6 va=3.1623m tswitch=360n tstop=772n
+.param lo=910e6 va=3.1623m tswitch=440n tstop=762n
 
 * supply and control pins
 vdd vdd 0 {vdd}
@@ -12,8 +12,8 @@ ven en 0 {vdd}
 vmode1 mode1 0 0
 vmode0 mode0 0 0
 
-* antenna: -40 dBm available, wanted before tswitch, image after
-brf emf 0 v = 2*va*(time < tswitch ? sin(2*pi*(lo+5e6)*time) : sin(2*pi*(lo-5e6)*time))
+* antenna: -40 dBm available, image before tswitch, wanted after
+brf emf 0 v = 2*va*(time < tswitch ? sin(2*pi*(lo-5e6)*time) : sin(2*pi*(lo+5e6)*time))
 rsrc emf pad 50
 cpad pad 0 0.2p
 

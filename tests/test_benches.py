@@ -27,12 +27,14 @@ def seconds(value):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
-def test_rx_changes_tone_after_the_wanted_window_and_runs_past_the_image():
+def test_rx_changes_tone_after_the_image_window_and_runs_past_the_wanted():
     params = deck_params("rx.sp")
-    start, length = post_rx.WANTED
+    start, length = post_rx.IMAGE
     assert seconds(params["tswitch"]) == pytest.approx(start + length)
-    assert seconds(params["tstop"]) == pytest.approx(rx.stop_time((post_rx.WANTED, post_rx.IMAGE)))
-    assert post_rx.IMAGE[0] - seconds(params["tswitch"]) == pytest.approx(rx.SETTLE_IMAGE)
+    assert seconds(params["tstop"]) == pytest.approx(rx.stop_time((post_rx.IMAGE, post_rx.WANTED)))
+    assert post_rx.WANTED[0] - seconds(params["tswitch"]) == pytest.approx(rx.SETTLE)
+    # the image tone comes first in the deck
+    assert "(time < tswitch ? sin(2*pi*(lo-5e6)*time)" in (BENCHES / "rx.sp").read_text()
 
 
 def test_tpin_runs_past_its_window():

@@ -7,7 +7,9 @@ from tools.measure import db
 VA = 3.1623e-3
 LO = 910e6
 NAMES = ["out", "idiff", "qdiff", "iref", "isup", "lo0"]
-WANTED, IMAGE = rx.windows("tone", "image")
+# The image is read first, from the settled start: a tone change kicks the C branch's
+# DC-isolation node, whose slow tail (0.5 mV of drift at tt) would swamp an image read after it.
+IMAGE, WANTED = rx.windows("image", "tone")
 READ = ["out", "idiff", "qdiff"]
 
 
@@ -16,13 +18,13 @@ def analysis():
     rx.check_log(folder / "run.log")
     t, cols = rx.load(folder / "rx.dat", NAMES)
     supply = rx.vdd()
-    rx.check_run(t, cols, LO, supply, (WANTED, IMAGE))
-    first = rx.read(t, cols, WANTED, READ)
-    second = rx.read(t, cols, IMAGE, READ)
-    wanted_tia = rx.tia_phasors(first)
-    rx.check_tia_levels(wanted_tia, rx.tia_phasors(second), "image window")
-    wanted = rx.require(first["out"], 1e-6, "wanted tone")
-    image = rx.require(second["out"], 1e-9, "image tone")
+    rx.check_run(t, cols, LO, supply, (IMAGE, WANTED))
+    first = rx.read(t, cols, IMAGE, READ)
+    second = rx.read(t, cols, WANTED, READ)
+    wanted_tia = rx.tia_phasors(second)
+    rx.check_tia_levels(wanted_tia, rx.tia_phasors(first), "image window")
+    image = rx.require(first["out"], 1e-9, "image tone")
+    wanted = rx.require(second["out"], 1e-6, "wanted tone")
     start, length = WANTED
     i, q = wanted_tia
     return {
