@@ -12,8 +12,8 @@ EN_RISE = 20e-9
 STEP = 5e-9
 # the IF amplitude must stay within this share of its settled value
 BAND = 0.01
-# the slow nodes that the bench follows, and the band each must reach
-NODES = {"rf_cm": 1e-3, "sum_ref": 0.1e-3, "c_bias": 1e-3, "tia_ref": 0.1e-3, "tia_cm": 1e-3}
+# the slow nodes that the bench follows: how far each still moves between the last two IF cycles
+NODES = ["rf_cm", "sum_ref", "c_bias", "tia_ref", "tia_cm"]
 NAMES = ["out", "isup", "lo0", "iref", *NODES]
 
 
@@ -24,24 +24,22 @@ def amplitude_track(t, v, first, last):
 
 def wake_time(starts, amplitude, band=BAND):
     """Time from en rising to the start of the first window after which every window stays
-    within band of the last one. The last 50 ns of windows must agree to a fifth of the band,
-    or the run is too short to call its end settled."""
+    within band of the last one, and whether the run's end counts as settled: its last 50 ns
+    of windows must agree to a fifth of the band."""
     final = amplitude[-1]
     if not final > 0:
         raise MeasureError("no IF tone at the end of the run")
     tail = amplitude[starts >= starts[-1] - 50e-9]
-    if np.max(np.abs(tail - final)) > 0.2 * band * final:
-        raise MeasureError("the IF amplitude still moves at the end of the run: the run is too short")
+    settled_end = bool(np.max(np.abs(tail - final)) <= 0.2 * band * final)
     outside = np.nonzero(np.abs(amplitude - final) > band * final)[0]
     settled = starts[0] if outside.size == 0 else starts[outside[-1] + 1]
-    return max(0.0, settled - EN_RISE)
+    return max(0.0, settled - EN_RISE), settled_end
 
 
-def node_settle(t, v, band):
-    """Time from en rising until a node stays within band (volts) of its final level."""
-    final = rx.window_mean(t, v, t[-1] - 10e-9, t[-1])
-    late = np.nonzero((np.abs(v - final) > band) & (t >= EN_RISE))[0]
-    return 0.0 if late.size == 0 else max(0.0, float(t[late[-1]]) - EN_RISE)
+def late_move(t, v):
+    """How far a node's mean moves from the run's last IF cycle but one to its last."""
+    end, cycle = t[-1], rx.WINDOW
+    return rx.window_mean(t, v, end - cycle, end) - rx.window_mean(t, v, end - 2 * cycle, end - cycle)
 
 
 def analysis():
@@ -53,11 +51,15 @@ def analysis():
     if rx.pulses(t, cols["lo0"], 0, EN_RISE, rx.vdd() / 2):
         raise rx.RunCheckError("lo0 pulses while en is low")
     starts, amplitude = amplitude_track(t, cols["out"], EN_RISE, t[-1] - rx.WINDOW - 1e-9)
+    wake, settled_end = wake_time(starts, amplitude)
+    # a run that ends unsettled gives only a lower bound, printed under its own name
+    tail = amplitude[starts >= starts[-1] - 50e-9]
     figures = {"off_current_ua": static * 1e6, "off_clocked_ua": clocked * 1e6,
-               "wake_us": wake_time(starts, amplitude) * 1e6,
+               ("wake_us" if settled_end else "wake_at_least_us"): wake * 1e6,
+               "end_drift_pct": 100 * (amplitude[-1] / tail[0] - 1),
                "lo_start_ns": (rx.first_pulse(t, cols["lo0"]) - EN_RISE) * 1e9}
-    for name, band in NODES.items():
-        figures[f"{name}_settle_ns"] = node_settle(t, cols[name], band) * 1e9
+    for name in NODES:
+        figures[f"{name}_last_cycle_mv"] = late_move(t, cols[name]) * 1e3
     figures["cpu_s"] = rx.cpu_seconds(folder / "run.log")
     return figures
 
