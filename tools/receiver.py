@@ -17,7 +17,7 @@ IF = 5e6
 WINDOW = 200e-9
 FIRST = 160e-9
 SETTLE = 120e-9
-FIRST_IMAGE = 240e-9
+FIRST_IMAGE = 280e-9
 SETTLE_IMAGE = 210e-9
 # the drift check compares each window with the same window this much earlier
 EARLIER = 25e-9
