@@ -4,7 +4,7 @@ rx: whole receiver, image 905 MHz then wanted 915 MHz, codes by hand; starts set
 .include clk2x.spice
 .include codes.spice
 .param gcode=52 pcode=0
-.param lo=910e6 va=3.1623m tswitch=480n tstop=802n
+.param lo=910e6 va=3.1623m tswitch=480n tstop=822n
 
 * supply and control pins
 vdd vdd 0 {vdd}
@@ -12,8 +12,14 @@ ven en 0 {vdd}
 vmode1 mode1 0 0
 vmode0 mode0 0 0
 
-* antenna: -40 dBm available, image before tswitch, wanted after
-brf emf 0 v = 2*va*(time < tswitch ? sin(2*pi*(lo-5e6)*time) : sin(2*pi*(lo+5e6)*time))
+* antenna: -40 dBm available, image until tswitch, then wanted
+* Each tone rises and falls over tramp with a raised-cosine envelope, the first after the LO has
+* started: an abrupt start or change kicks the C branch's DC-isolation node, whose microsecond
+* tail leaks into the 5 MHz DFT.
+.param ton=60n tramp=60n
+.func rise(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
+brf emf 0 v = 2*va*rise((time-ton)/tramp)*((1 - rise((time-tswitch)/tramp))*sin(2*pi*(lo-5e6)*time)
++ + rise((time-tswitch)/tramp)*sin(2*pi*(lo+5e6)*time))
 rsrc emf pad 50
 cpad pad 0 0.2p
 

@@ -10,8 +10,12 @@ ven en 0 {vdd}
 vmode0 mode0 0 pwl(0 {vdd*mode0_a} {t_change} {vdd*mode0_a} {t_change+0.1n} {vdd*mode0_b})
 vmode1 mode1 0 pwl(0 {vdd*mode1_a} {t_change} {vdd*mode1_a} {t_change+0.1n} {vdd*mode1_b})
 
-* antenna: first tone before tswitch, second after, -40 dBm available
-brf emf 0 v = 2*va*(time < tswitch ? sin(2*pi*f_first*time) : sin(2*pi*f_second*time))
+* antenna: first tone until tswitch, then the second, -40 dBm available
+* raised-cosine onset after the LO starts and cross-fade, as in rx.sp
+.param ton=60n tramp=60n
+.func rise(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
+brf emf 0 v = 2*va*rise((time-ton)/tramp)*((1 - rise((time-tswitch)/tramp))*sin(2*pi*f_first*time)
++ + rise((time-tswitch)/tramp)*sin(2*pi*f_second*time))
 rsrc emf pad 50
 cpad pad 0 0.2p
 

@@ -33,8 +33,8 @@ def test_rx_changes_tone_after_the_image_window_and_runs_past_the_wanted():
     assert seconds(params["tswitch"]) == pytest.approx(start + length)
     assert seconds(params["tstop"]) == pytest.approx(rx.stop_time((post_rx.IMAGE, post_rx.WANTED)))
     assert post_rx.WANTED[0] - seconds(params["tswitch"]) == pytest.approx(rx.SETTLE)
-    # the image tone comes first in the deck
-    assert "(time < tswitch ? sin(2*pi*(lo-5e6)*time)" in (BENCHES / "rx.sp").read_text()
+    # the image tone comes first in the deck, fading out from tswitch
+    assert "(1 - rise((time-tswitch)/tramp))*sin(2*pi*(lo-5e6)*time)" in (BENCHES / "rx.sp").read_text()
 
 
 def test_tpin_runs_past_its_window():

@@ -11,14 +11,15 @@ from tools.measure import MeasureError, db, read_columns, tone
 
 IF = 5e6
 # Every window is one IF cycle, whose DFT rejects the IF's harmonics. Settled starts: lo_en rises
-# some 46 ns in. Windows on the large tones open FIRST after time zero and SETTLE after a tone or
-# mode change; image windows need the large tones' transient 0.1 % lower still and open
-# FIRST_IMAGE and SETTLE_IMAGE after. Placed by measured settling at ss_hot, the slowest corner.
+# some 46 ns in, and the decks raise the tone over 60 to 120 ns and cross-fade a change over 60 ns.
+# Windows on the large tones open FIRST after time zero and SETTLE after a tone or mode change;
+# image windows need the large tones' transient 0.1 % lower still and open FIRST_IMAGE and
+# SETTLE_IMAGE after. Placed by measured settling at ss_hot, the slowest corner.
 WINDOW = 200e-9
-FIRST = 160e-9
-SETTLE = 120e-9
+FIRST = 200e-9
+SETTLE = 140e-9
 FIRST_IMAGE = 280e-9
-SETTLE_IMAGE = 210e-9
+SETTLE_IMAGE = 230e-9
 # the drift check compares each window with the same window this much earlier
 EARLIER = 25e-9
 # the reference's design current and the widest corner spread of the constant-gm loop

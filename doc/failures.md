@@ -211,3 +211,14 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: gain law 1.41 % at fs, 85 C (1.70 % after the LSB change) against 1 %, and phase law 0.225 degrees at ff, 85 C with resistors high (0.246 after) against 0.2.
 - Cause: not found; the cells' Gm ratios drift where the lvt gm falls.
 - Fix: none yet. Listed as open.
+
+## rx: the image read after the tone change never settled
+- Failed: in a sign-off run, rx at tt stopped on its own drift check: the image window 210 ns after the change from the wanted tone moved 564 uV against the window 25 ns earlier, against a tolerance of 64 uV.
+- Cause: the tone change steps the slope of the Q signal, which kicks the C branch's DC-isolation node (biased through 500 kohm, a time constant of some microseconds). The IF output's DC swung by 19 mV and still ramped 1.2 mV over the last IF cycle, and a ramp leaks into the 5 MHz DFT as a third of its size.
+- Fix, first attempt: rx read the image first, from the settled start. In the next sign-off run the image window at tt, 280 ns in, still moved 136 uV against a tolerance of 118 uV: the LO's start kicks the same node, because the tone at the baseband appears at once when the switches start.
+- Fix: the decks raise each tone with a 60 ns raised-cosine envelope that starts after the LO (60 ns in) and cross-fade a tone change over 60 ns, so the C branch sees no step. Windows open 200 ns in and 140 ns after a change (image windows 280 and 230 ns). rx still reads the image first.
+
+## sign-off: bench time-outs under load
+- Failed: with other runs sharing the machine, rx at ff_cold and both trim jobs at tt ran past the 40 and 60 minute time-outs and were stopped.
+- Cause: the time-outs had been cut with the simulated time, but the machine gave each run about half a core.
+- Fix: time-outs of 90 minutes for rx and the wake-up bench, 60 for s11 and tpin, and 150 for a trim job.
