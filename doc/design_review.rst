@@ -131,8 +131,10 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - rx, s11, tpin and trim start from the operating point with en high, ctrl and the
        divider held in reset by ``.ic``. A settled start then showed the RF node at 0.21 V
        behind the input capacitor, which dragged the baseband for 400 ns once the LO
-       started: a 20 kohm resistor across each switch holds it at the baseband level.
-       Power-up stays shown by a wake-up bench.
+       started: a 20 kohm resistor across each switch holds it at the baseband level. The
+       LO's start and every tone change also kicked the C branch's DC-isolation node (a
+       time constant of microseconds), so the decks raise each tone after the LO starts and
+       cross-fade tone changes. Power-up stays shown by a wake-up bench.
      - ``rx``, ``s11``, ``tpin``, ``trim``; ``wakeup`` at every corner
    * - L-3
      - At crossed corners (fs, 85 C, 1.71 V; ff, 85 C, 1.71 V) the TIA input impedance left
@@ -155,7 +157,8 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - The image's I-only and Q-only parts are read at the test pins in one run, phase
        referred to the RF source. The phase code's I-signal term uses the C/R ratio that
        the two parts imply; a test shows that 10 % error in it leaves the image more than
-       50 dB down.
+       50 dB down. The split does not yet add up to the normal-mode image closely enough
+       (Design failures), so image rejection after trim stays open.
      - ``trim``; ``tests/test_trim.py``
    * - L-6
      - en low left the vector modulator on (774 uA, tail gate floating), and a fallen-back
@@ -175,8 +178,10 @@ covering run is not built yet; such items stand in ``signoff/pending``.
    * - L-8
      - CI took 6,990 s of 7,200 s on 8 cores; a 2-core machine would need about 6 hours.
      - CI cannot land on a 2-core machine
-     - Settled starts, windows placed by measured settling, half-cycle windows for the
-       large tones, two-run trim jobs, a breakpoint-free clk2x source and reltol 2e-3.
-       The README gives the CPU time per bench and the gap that remains.
+     - Settled starts, windows placed by measured settling, two-run trim jobs, a
+       breakpoint-free clk2x source and reltol 2e-3 (half the time points for the same
+       figures), and loop sweeps at 10 points a decade. Half-cycle windows were tried and
+       dropped (Design failures). The budget is not met: the README gives the CPU time per
+       bench and the gap.
      - ``.ci/run`` prints its CPU total against the budget; ``tools/cpu.py`` per bench
 

@@ -32,7 +32,142 @@ production trim sets the gain and phase codes from what a tester sees at the tes
 
 ## Results
 
-TBD
+All figures are from the **schematic** (no layout is extracted yet) and were made on
+2026-12-20. The full sign-off run (`.ci/run`) of the last commit was not completed before
+this README was written: two runs of earlier commits were stopped part-way, once by bench
+time-outs and once because rx at tt missed its drift check. The figures below come from the
+single-bench runs (`signoff sim signoff/cuemix.toml BENCH --corner C`, on the commits named)
+that were completed. The CI run of the last commit prints every row.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| conversion_gain | >= 18 dB | 24.8 dB at tt; 24.0 dB at ss_hot, 24.8 dB at ss_cold | rx, @RXRUN@; ss_hot and ss_cold from commit b0b42c7 (image first, no tone envelope) |
+| function_tt | >= 36 dB | @FTT@ | rx at tt, @RXRUN@ |
+| function | >= 10 dB | 25.2 dB at ss_hot, 29.0 dB at ss_cold (codes 52, 0) | rx, commit b0b42c7 |
+| power | <= 20 mW | 16.8 mW at tt | rx at tt, commit 51a20b8 (codes 52, 0) |
+| quadrature | 88 to 92 deg | 90.6 at tt, 90.1 at ss_hot, 90.1 at ss_cold | rx, commits 51a20b8 and b0b42c7 |
+| s11 | <= -8 dB | -10.43 dB at ss_hot, 902 MHz (the worst case of the previous landing) | s11, working tree of 870edb5 |
+| image_rejection | >= 36 dB | open (see below) | trim |
+| off_current | <= 50 uA | 12.1 uA at ss_hot | wakeup, working tree of 8f3f529 |
+| wake_time | <= 1 us | not settled by the end of the run: at least 0.315 us at ss_hot | wakeup, same run |
+| tia_phase_margin and the other loops | >= 45 deg | 77.5, 71.0, 91.6, 65.1, 79.8, 77.8 deg at tt (tia, tia_cm, sum, sum_cm, vm_cm, tbuf) | loops at tt, 10 points a decade, commit 099bf48 |
+| lo_edge | <= 60 ps | 41.2 (tt), 47.6 (ss_hot), 44.5 (ss_cold), 35.0 (ff_cold) ps; 48.1 to 48.3 ps at ss_hot with four mismatch samples | blk_clkgen_pulses with the LO line on the testbench |
+| lo widths, spacing, runt | as locked | 24.58 to 25.36 %, at most 0.10 deg, at most 0.03 V | blk_clkgen_pulses, the four corners |
+| headroom_* | >= 50 mV | tia 104 to 157, vm 196 to 405, sumtia 108 to 159 mV; at ff, 85 C, 1.71 V: 172, 171, 132 mV | op, the four corners and the new rows with `at` |
+| tia_input_impedance | 195.5 to 264.5 ohm | 230.5 (tt), 260.0 (ss_hot), 247.4 (ss_cold), 199.8 (ff_cold); 211.2 at ff, 85 C, 1.71 V | blk_tia_zin |
+
+The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) takes the TIA's
+loop to -6.6 degrees of phase margin and its common-mode loop to 17.9 degrees at ff_cold
+(loops on a patched copy), so tia_phase_margin fails under it.
+
+Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
+every analog block biased. ctrl and the clock divider start in their reset state (`.ic` on
+their storage nodes, `top/start_state.spice`, without `uic`), so lo_en rises after the
+synchroniser and the start-up counter, some 46 ns in, as in use. The decks raise each tone
+with a 60 ns raised-cosine envelope after the LO starts and cross-fade a tone change, because
+an abrupt start or change kicks the C branch's DC-isolation node (a microsecond time
+constant) and its tail leaks into the 5 MHz DFT. A run fails where its log shows a transient
+operating point, where the LO or the reference is not running in a window (DR-8), or where
+a window's 5 MHz phasor differs from the same window 25 ns earlier by more than a tenth of
+the smallest tone read from that window. rx reads the image first, 280 ns in, and the wanted
+after the tone change.
+
+### Image rejection after trim
+
+The trim bench (`tools/trim.py`) runs the production procedure on what a tester sees: the
+test pins, the RF source and the code and mode pins. With the image tone (905 MHz, -40 dBm
+available) applied at mid codes (gcode 64, pcode 0), run A reads the test pins over one IF
+cycle in Q-only mode and then in I-only mode, with phase referred to the RF source. The
+image in normal mode is I + (g/g0) Q + p X, where X is the I signal through the C branch.
+The C branch turns its current by -90 degrees against the R branch, so X = -j (C/R) I, and
+C/R is taken as |Q| / (g0 |I|). That estimate carries the I and Q paths' gain mismatch,
+which moves only the small phase term; a test shows that 10 % error in C/R still leaves the
+image more than 50 dB down. `solve_codes` then gives the two settings, which the code law
+turns into gcode and pcode. Run B sets the codes and reads the IF output in normal mode,
+the image and then the wanted, so the trimmed figure is measured on transistors. Both runs
+start from the same operating point and mismatch draw, which their equal TIA offsets before
+the LO starts show (`offset_match_mv`). The untrimmed figure is derived, not measured: the
+mid-code image is the sum of the two parts at the test pins, and the mid-code wanted is the
+trimmed wanted scaled back by the gain code, with its R and C parts equal by design.
+Q-only is read first because the C branch's bias node settles with its mode from the
+operating point, and the change to I-only leaves only the R branch to be read.
+
+The procedure runs, but its codes are not good enough yet. At tt without mismatch the split
+predicts 47 dB of image rejection for the codes (52, 0), where rx measures 35.2 dB. A linear
+estimate from rx's measured image and the split's own gradients puts the null some 8 gain
+steps (3 %) from the codes that the split solves. The likely cause is the I-only reading, taken 140 ns after the change from
+Q-only mode, which carries the kick that the mode change gives the C branch; the tone should
+be faded out and in around the mode change as it is at a tone change. The row stands in
+`signoff/pending`. The codes that the split gave with mismatch (commit b0b42c7, windows 40 ns
+later than now) were (56, -15) and (45, 10) at tt and (26, -16) and (21, 14) at ss_hot, so
+the phase code keeps 48 steps or more of room.
+
+### Power-down and wake-up
+
+ctrl gates i_en, q_en and tbuf_en with en, so en low turns off the vector modulator and the
+test buffer as well as the blocks that take en directly. The wakeup bench starts from en low
+with clk2x held still for the first 5.5 ns (static current), then running (the divider and
+the input buffers toggle whenever clk2x runs), and raises en at 20 ns with the wanted tone
+applied. The wake-up time runs from en rising until the IF output's 5 MHz amplitude (one IF
+cycle, stepped every 5 ns) stays within 1 % of its value at the end of the run. Where the
+run's last 50 ns of windows still differ by more than 0.2 %, the end does not count as
+settled and the bench prints the time only as a lower bound (`wake_at_least_us`).
+
+At ss_hot the supply current is 12.1 uA with en low and clk2x still (leakage only) and 668 uA
+with clk2x running, all of it the clock generator's divider and input buffers. The LO starts
+49.7 ns after en. The IF amplitude has not settled by the end of the 620 ns run (it still
+rises 0.9 % over the last 50 ns of window starts), so the bench prints only a lower bound of
+0.315 us and the row stands in `signoff/pending`. The slow nodes are the RF node, which the
+switch bias resistors pull from 1.71 V down to 0.57 V behind the 25 pF input capacitor, and the
+summing TIA's common-mode reference, which starts from vdd; each still moves by some 75 mV
+from one IF cycle to the next at the end of the run. The C branch's DC-isolation node moves
+10 mV and the TIA's reference and output common mode 3 mV.
+
+### Crossed corners
+
+The locked corners pair slow transistors with high resistors and fast with low, at the
+supply and temperature that hurt each most. The specification's ranges also allow the
+crossings below, which `make crossed` runs (`signoff run benches/crossed.toml`, the block
+benches op, blk_tia_zin, blk_sum_cr, blk_vm_law and blk_clkgen_pulses with their rows). CI
+does not run it. The figures are from `signoff sim` runs of those benches, one bench and
+corner at a time, on the schematic; the configuration was not run whole.
+
+| crossing | supply, temperature | what missed first | now |
+|---|---|---|---|
+| fs, resistors high and low | 1.71 V, 85 C | CMFB pairs of the TIA, vm and summing TIA in triode (-105, -101, -79 mV); TIA input 276.2 ohm (high) | headroom met (worst 53.5 mV in the vm); input impedance open |
+| ff, resistors low | 1.71 V, 85 C | vm CMFB 0.5 mV, summing TIA output cascodes -77 mV | met; rows `headroom_*_hot_low_supply` and `tia_input_*_hot_low_supply` hold it in the sign-off |
+| ff, resistors high | 1.71 V, 85 C | vm 18.8 mV, sumtia -0.5 mV; TIA input 276.8 ohm; phase law 0.246 degrees | headroom met; input impedance and phase law open |
+| sf, resistors high and low | 1.71 V, 85 C | sumtia -6.8 mV (low); TIA input 269.8 ohm (high) | headroom met; input impedance open |
+| ss, resistors low | 1.71 V, 85 C and -40 C | sumtia output cascodes -12.7 mV; TIA input 188.7 ohm (cold) | headroom met; input impedance open |
+| fs, sf at -40 C | 1.71 V | TIA input 195.1 ohm (fs, resistors low) | open |
+| ss, resistors high | 1.89 V, -40 C | nothing | met |
+| fs, sf, ss, ff (LO) | as above | switch-gate edge 60 to 63 ps at fs and sf, 85 C and sf, -40 C once the LO line was on the testbench | 44.6 to 47.6 ps after the larger final inverter |
+
+The two open items stand in `signoff/pending`. The TIA input impedance spreads 1.42 to 1.47
+times over all combinations against the budget's 1.35, because res_high_po moves some 14 %
+with its own corner and the kit narrows it with fast transistors; a trimmed or
+resistor-independent input impedance is needed. The vector modulator's gain law reads 1.70 %
+(limit 1 %) and its phase law 0.246 degrees (limit 0.2) at fs and ff, 85 C.
+
+### CPU time
+
+The receiver benches start settled, so each run simulates only what it reads: about 46 ns
+until ctrl releases lo_en, the settling after the LO starts, and one IF cycle (200 ns) a
+window. Windows on the large tones open 160 ns in and 120 ns after a change; image windows
+open 280 ns in and 210 ns after a change, where the 25 ns drift check passes with room. The
+clk2x source is a smooth tanh of a cosine with 32 ps edges, which sets no breakpoints, and
+the receiver decks run at reltol 2e-3 with a 25 ps maximum step: 28,000 time points for
+700 ns against 55,600 with the pulse source, for the same figures (Design failures). The
+loops bench sweeps 10 points a decade.
+
+The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. A receiver run costs
+about 1.1 CPU-seconds a nanosecond without mismatch and 1.35 with it when eight runs share
+this 8-core machine, as measured in this session's runs. From those rates a trim job (742 and
+822 ns) takes some 35 CPU-minutes and the eight of them some 280; rx, tpin, s11 and the
+wake-up bench add about 110, and the loop, block and fault benches about 40. That estimate,
+some 430 CPU-minutes in all, is 250 over the budget, and the trim alone is over it. On a
+2-core machine CI would take some 3.5 hours. `.ci/run` prints the figure it measures and the
+gap, and `python3 -m tools.cpu build/signoff/cuemix/spec` the simulator time per bench.
 
 ## Set-up and use
 

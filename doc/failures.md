@@ -222,3 +222,8 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: with other runs sharing the machine, rx at ff_cold and both trim jobs at tt ran past the 40 and 60 minute time-outs and were stopped.
 - Cause: the time-outs had been cut with the simulated time, but the machine gave each run about half a core.
 - Fix: time-outs of 90 minutes for rx and the wake-up bench, 60 for s11 and tpin, and 150 for a trim job.
+
+## trim: the split's codes miss the normal-mode null
+- Failed: at tt without mismatch, the I-only and Q-only split at the test pins predicts 47 dB of image rejection for the codes (52, 0), where rx measures 35.2 dB, and the codes that the split solves sit some 8 gain steps (3 %) from the null that a linear estimate from rx's image gives.
+- Cause: not proven. The I-only part is read 140 ns after the change from Q-only mode, and that change steps the Q signal at the C branch, whose DC-isolation node then drifts for microseconds, as after a tone change.
+- Fix: not done. Next: fade the tone out before the mode change and in after it, as the decks do at a tone change, and compare the split with the normal-mode image at mid codes.
