@@ -3,7 +3,7 @@ rx: whole receiver, image 905 MHz then wanted 915 MHz, codes by hand; starts set
 .include ../top/start_state.spice
 .include clk2x.spice
 .include codes.spice
-.param gcode=52 pcode=0
+.param gcode=54 pcode=0
 .param lo=910e6 va=3.1623m tswitch=480n tstop=822n
 
 * supply and control pins

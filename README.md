@@ -41,8 +41,8 @@ that were completed. The CI run of the last commit prints every row.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| conversion_gain | >= 18 dB | 24.8 dB at tt; 24.0 dB at ss_hot, 24.8 dB at ss_cold | rx, @RXRUN@; ss_hot and ss_cold from commit b0b42c7 (image first, no tone envelope) |
-| function_tt | >= 36 dB | @FTT@ | rx at tt, @RXRUN@ |
+| conversion_gain | >= 18 dB | 24.8 dB at tt; 24.0 dB at ss_hot, 24.8 dB at ss_cold | rx at tt, commit 51a20b8; ss_hot and ss_cold from commit b0b42c7 (image first, no tone envelope) |
+| function_tt | >= 36 dB | 35.16 dB with the old hand-set codes (52, 0), missed; 36.31 dB at (58, 6) but with a window that moved 257 uV; (54, 0) is not yet run | rx at tt, commit 51a20b8 and three runs of other codes (below) |
 | function | >= 10 dB | 25.2 dB at ss_hot, 29.0 dB at ss_cold (codes 52, 0) | rx, commit b0b42c7 |
 | power | <= 20 mW | 16.8 mW at tt | rx at tt, commit 51a20b8 (codes 52, 0) |
 | quadrature | 88 to 92 deg | 90.6 at tt, 90.1 at ss_hot, 90.1 at ss_cold | rx, commits 51a20b8 and b0b42c7 |
@@ -59,6 +59,14 @@ that were completed. The CI run of the last commit prints every row.
 The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) takes the TIA's
 loop to -6.6 degrees of phase margin and its common-mode loop to 17.9 degrees at ff_cold
 (loops on a patched copy), so tia_phase_margin fails under it.
+
+The hand-set codes of the previous landing (52, 0) give 35.16 dB at tt with this session's
+circuit changes (the LO drivers, the CMFB biasing and the RF node bias). Runs at (56, 6),
+(57, 7) and (58, 6) read 32.1, 35.9 and 36.3 dB, but their image windows moved 103 to
+257 uV against 25 ns earlier, where (52, 0) moved 27 uV: a phase code away from zero puts more
+of the start's slow tail into the image. A linear fit of the four image phasors puts the
+null near (55.7, 0.3), and rx now sets (54, 0), which the fit gives some 42 dB. That run was
+not made before this README was written; the CI run of the last commit shows it.
 
 Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
 every analog block biased. ctrl and the clock divider start in their reset state (`.ic` on
