@@ -68,6 +68,12 @@ of the start's slow tail into the image. A linear fit of the four image phasors 
 null near (55.7, 0.3), and rx now sets (54, 0), which the fit gives some 42 dB. That run was
 not made before this README was written; the CI run of the last commit shows it.
 
+![rx at tt](doc/plots/rx_tt.png)
+
+`doc/plots/rx_tt.png`: the IF output and the two TIA outputs of the rx run at tt of commit
+51a20b8 (schematic, codes 52 and 0), drawn by `tools/plot_rx.py`; the shaded spans are the
+image and wanted windows.
+
 Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
 every analog block biased. ctrl and the clock divider start in their reset state (`.ic` on
 their storage nodes, `top/start_state.spice`, without `uic`), so lo_en rises after the

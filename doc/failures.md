@@ -227,3 +227,8 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: at tt without mismatch, the I-only and Q-only split at the test pins predicts 47 dB of image rejection for the codes (52, 0), where rx measures 35.2 dB, and the codes that the split solves sit some 8 gain steps (3 %) from the null that a linear estimate from rx's image gives.
 - Cause: not proven. The I-only part is read 140 ns after the change from Q-only mode, and that change steps the Q signal at the C branch, whose DC-isolation node then drifts for microseconds, as after a tone change.
 - Fix: not done. Next: fade the tone out before the mode change and in after it, as the decks do at a tone change, and compare the split with the normal-mode image at mid codes.
+
+## rx: hand-set codes off the null after the circuit changes
+- Failed: with this session's circuit changes (LO drivers, CMFB biasing, RF node bias) the hand-set codes (52, 0) give 35.16 dB at tt against the 36 dB of function_tt. Codes (56, 6), (57, 7) and (58, 6), taken from a linear estimate, read 32.1, 35.9 and 36.3 dB, and their image windows moved 103 to 257 uV against 25 ns earlier (27 uV at (52, 0)).
+- Cause: the estimate came from the trim's split, which misses the normal-mode image (see the trim entry), and a phase code away from zero carries more of the start's slow tail into the image window.
+- Fix: a linear fit of the four measured image phasors puts the null near (55.7, 0.3); rx sets (54, 0). Not yet run at the time of this note.
