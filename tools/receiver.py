@@ -11,7 +11,7 @@ from tools.measure import MeasureError, db, read_columns, tone
 
 IF = 5e6
 # Every window is one IF cycle, whose DFT rejects the IF's harmonics. Settled starts: lo_en rises
-# some 46 ns in, and the decks raise the tone over 60 to 120 ns and cross-fade a change over 60 ns.
+# some 46 ns in, and rx and trim raise the tone over 60 to 120 ns and cross-fade a change over 60 ns.
 # Windows on the large tones open FIRST after time zero and SETTLE after a tone or mode change;
 # image windows need the large tones' transient 0.1 % lower still and open FIRST_IMAGE and
 # SETTLE_IMAGE after. Placed by measured settling at ss_hot, the slowest corner.
