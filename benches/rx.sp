@@ -34,7 +34,10 @@ ctpn tpn 0 10p
 .option klu reltol=2e-3
 .save v(ifp) v(ifn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate) i(vdd)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-.tran 25p {tstop}
+* The step is a 33rd of a clk2x period (16.65 ps): at 25 ps the clock and LO edges fall unresolved
+* between steps, and the IF output carries some 0.3 to 0.9 mV of broadband numerical error near
+* 5 MHz with no tone applied, the size of the image itself. A 33rd leaves about 1 uV.
+.tran {1/(2*lo)/33} {tstop}
 .control
 run
 let out = v(ifp) - v(ifn)

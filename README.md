@@ -167,12 +167,16 @@ resistor-independent input impedance is needed. The vector modulator's gain law 
 
 The receiver benches start settled, so each run simulates only what it reads: about 46 ns
 until ctrl releases lo_en, the settling after the LO starts, and one IF cycle (200 ns) a
-window. Windows on the large tones open 160 ns in and 120 ns after a change; image windows
-open 280 ns in and 210 ns after a change, where the 25 ns drift check passes with room. The
-clk2x source is a smooth tanh of a cosine with 32 ps edges, which sets no breakpoints, and
-the receiver decks run at reltol 2e-3 with a 25 ps maximum step: 28,000 time points for
-700 ns against 55,600 with the pulse source, for the same figures (Design failures). The
-loops bench sweeps 10 points a decade.
+window. Windows on the large tones open 200 ns in and 140 ns after a change; image windows
+open 280 ns in and 230 ns after a change (`tools/receiver.py`). The clk2x source is a smooth
+tanh of a cosine with 32 ps edges, which sets no breakpoints, and the receiver decks run at
+reltol 2e-3. tpin, s11 and the wake-up bench, which read only large tones, step at 25 ps at
+most: 28,000 time points for 700 ns against 55,600 with the pulse source, for the same
+figures. rx and trim read images of a few hundred microvolts and step at a 33rd of a clk2x
+period (16.65 ps): at 25 ps the clock and LO edges fall between steps and leave 0.3 to 0.9 mV
+of numerical error near 5 MHz at the IF output with no tone applied, the size of the image
+itself (Design failures). The finer step costs 1.4 times the CPU time. The loops bench
+sweeps 10 points a decade.
 
 The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. A receiver run costs
 about 1.1 CPU-seconds a nanosecond without mismatch and 1.35 with it when eight runs share

@@ -232,3 +232,8 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: with this session's circuit changes (LO drivers, CMFB biasing, RF node bias) the hand-set codes (52, 0) give 35.16 dB at tt against the 36 dB of function_tt. Codes (56, 6), (57, 7) and (58, 6), taken from a linear estimate, read 32.1, 35.9 and 36.3 dB, and their image windows moved 103 to 257 uV against 25 ns earlier (27 uV at (52, 0)).
 - Cause: the estimate came from the trim's split, which misses the normal-mode image (see the trim entry), and a phase code away from zero carries more of the start's slow tail into the image window.
 - Fix: a linear fit of the four measured image phasors puts the null near (55.7, 0.3); rx sets (54, 0). Not yet run at the time of this note.
+
+## simulation: a 25 ps step left a numerical floor the size of the image
+- Failed: in a sign-off run, rx at tt with the codes (54, 0) stopped on its drift check: the Q TIA output's window at 280 ns moved 66.6 uV against 25 ns earlier, against a tolerance of 20.6 uV (a tenth of the 206 uV image). The trim's jobs stopped on the same check.
+- Cause: numerical error, not settling. With no tone at all (va 1 nV, tt, 25 ps maximum step) the IF output carried 0.3 to 0.9 mV of broadband error from 2.5 to 25 MHz, and the TIA outputs some 0.5 mV, wandering differently at reltol 2e-3 and 1e-3. It vanished (about 1 uV at 120 ns, decaying with the LO's start) with a 10 ps step, or with a 33rd of a clk2x period (16.65 ps); 19.6 ps and an aligned 25 ps (a 22nd of the period) left it, and reltol 5e-4 and trtol 1 only shrank it to 50 to 100 uV. The clock and LO edges (32 to 48 ps) fall between steps at 25 ps. The image that rx read at (54, 0), 206 uV, was mostly this error: at reltol 2e-4 the image is 574 uV and the null along the gain code lies near code 61.
+- Fix: rx and trim step at a 33rd of a clk2x period, 1.4 times the CPU time of 25 ps. rx at tt with (54, 0) then reads 40.2 dB, and its image window moves 8.4 uV against a tolerance of 54 uV. The split's earlier miss (47 dB predicted for (52, 0) against 35.2 dB read) was read through the same error; (52, 0) now reads 37.9 dB. tpin, s11 and the wake-up bench read only large tones and keep 25 ps.
