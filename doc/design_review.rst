@@ -96,7 +96,9 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - Superseded by L-5: the trim no longer runs a normal-mode image at mid codes. Its
        confirming run measures the trimmed image and wanted directly, so a split that does
        not add up shows as a poor trimmed figure. The untrimmed figure is derived from the
-       split and the measured wanted and is said to be.
+       split and the measured wanted and is said to be. The modes do not share one
+       operating point exactly: at tt with mismatch the sum missed the normal-mode image
+       by 0.2 mV of 0.79 mV.
      - ``trim`` at every corner and sample
    * - R-1
      - The start-up bench compared the reference with its own settled value. A
@@ -157,8 +159,10 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - The image's I-only and Q-only parts are read at the test pins in one run, phase
        referred to the RF source. The phase code's I-signal term uses the C/R ratio that
        the two parts imply; a test shows that 10 % error in it leaves the image more than
-       50 dB down. The split does not yet add up to the normal-mode image closely enough
-       (Design failures), so image rejection after trim stays open.
+       50 dB down. Inside the receiver the gain code moves the image 0.68 to 3.7 times the
+       block law, and the split's sum misses the normal-mode image by 0.2 mV at tt with
+       mismatch, so the codes still miss and image rejection after trim stays open (Design
+       failures).
      - ``trim``; ``tests/test_trim.py``
    * - L-6
      - en low left the vector modulator on (774 uA, tail gate floating), and a fallen-back

@@ -60,19 +60,19 @@ The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) ta
 loop to -6.6 degrees of phase margin and its common-mode loop to 17.9 degrees at ff_cold
 (loops on a patched copy), so tia_phase_margin fails under it.
 
-The hand-set codes of the previous landing (52, 0) give 35.16 dB at tt with this session's
-circuit changes (the LO drivers, the CMFB biasing and the RF node bias). Runs at (56, 6),
-(57, 7) and (58, 6) read 32.1, 35.9 and 36.3 dB, but their image windows moved 103 to
-257 uV against 25 ns earlier, where (52, 0) moved 27 uV: a phase code away from zero puts more
-of the start's slow tail into the image. A linear fit of the four image phasors puts the
-null near (55.7, 0.3), and rx now sets (54, 0), which the fit gives some 42 dB. That run was
-not made before this README was written; the CI run of the last commit shows it.
+rx sets the codes (54, 0) by hand. With the 16.65 ps step it reads 40.2 dB at tt (image
+537 uV against a wanted of 55 mV), and its image window moves 8.4 uV against the window 25 ns
+earlier, against a tolerance of 54 uV. The null along the gain code lies near code 61 at tt
+(runs at 52, 54 and 56 with pcode 0, fitted); rx stays some 7 steps off it so that the image
+it reads stays well above what its drift check can resolve (a few microvolts at 280 ns). The
+earlier step of 25 ps had left 0.3 to 0.9 mV of numerical error near 5 MHz at the IF output,
+which made (52, 0) read 35.2 dB and hid the null (Design failures).
 
 ![rx at tt](doc/plots/rx_tt.png)
 
-`doc/plots/rx_tt.png`: the IF output and the two TIA outputs of the rx run at tt of commit
-51a20b8 (schematic, codes 52 and 0), drawn by `tools/plot_rx.py`; the shaded spans are the
-image and wanted windows.
+`doc/plots/rx_tt.png`: the IF output and the two TIA outputs of a `signoff sim` run of rx at
+tt with the decks of commit f91c2cb (schematic, codes 54 and 0, 16.65 ps step), drawn by
+`tools/plot_rx.py`; the shaded spans are the image and wanted windows.
 
 Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
 every analog block biased. ctrl and the clock divider start in their reset state (`.ic` on
@@ -106,15 +106,24 @@ trimmed wanted scaled back by the gain code, with its R and C parts equal by des
 Q-only is read first because the C branch's bias node settles with its mode from the
 operating point, and the change to I-only leaves only the R branch to be read.
 
-The procedure runs, but its codes are not good enough yet. At tt without mismatch the split
-predicts 47 dB of image rejection for the codes (52, 0), where rx measures 35.2 dB. A linear
-estimate from rx's measured image and the split's own gradients puts the null some 8 gain
-steps (3 %) from the codes that the split solves. The likely cause is the I-only reading, taken 140 ns after the change from
-Q-only mode, which carries the kick that the mode change gives the C branch; the tone should
-be faded out and in around the mode change as it is at a tone change. The row stands in
-`signoff/pending`. The codes that the split gave with mismatch (commit b0b42c7, windows 40 ns
-later than now) were (56, -15) and (45, 10) at tt and (26, -16) and (21, 14) at ss_hot, so
-the phase code keeps 48 steps or more of room.
+The codes are not good enough yet, and image_rejection stays in `signoff/pending`. With the
+16.65 ps step, the trim at tt with the sign-off's two mismatch samples gave 31.9 dB after
+trim in sample 1 (codes 59, -9) and 40.4 dB in sample 2 (47, 16); the validation run's
+ss_hot jobs gave 29.5 and 31.4 dB. Runs of sample 1 at tt in normal mode show why:
+
+- The split's sum misses the normal-mode image at mid codes by 0.2 mV (of 0.79 mV). A
+  test-mode reading (mode 11, both paths on with the test buffer on) matches the
+  normal-mode image to 1.5 uV. Taking the I part as that reading less the Q-only part makes
+  the parts add up; that variant gave 31.1 and 33.1 dB at tt, no better, so it is not in the
+  bench (Design failures).
+- What dominates is the gain law inside the receiver. Between sample 1's run at mid codes
+  and its run at (59, -9), the phase code moved the image as the code law says (1.01 times),
+  but the gain code's step from 64 to 59, across the major carry, moved it 3.7 times the
+  law. Without mismatch the gain code moves the image 0.68 times the law between codes 52
+  and 56, while the vector modulator's own bench follows the law to 0.1 %.
+
+The next step is to step the codes on a measured law, as the specification's procedure does
+on the model, instead of the block law.
 
 ### Power-down and wake-up
 
