@@ -32,29 +32,82 @@ production trim sets the gain and phase codes from what a tester sees at the tes
 
 ## Results
 
-All figures are from the **schematic** (no layout is extracted yet) and were made on
-2026-12-20. The full sign-off run (`.ci/run`) of the last commit was not completed before
-this README was written: two runs of earlier commits were stopped part-way, once by bench
-time-outs and once because rx at tt missed its drift check. The figures below come from the
-single-bench runs (`signoff sim signoff/cuemix.toml BENCH --corner C`, on the commits named)
-that were completed. The CI run of the last commit prints every row.
+All figures are from the **schematic** (no layout is extracted yet). The tables come from
+one whole run of `.ci/run` on a clean clone of commit 67c39b3 with an empty HOME, made on
+2026-12-20 (SIGNOFF OPEN: every failing item stands in `signoff/pending`), written out by
+`python3 -m tools.results build/signoff/cuemix/spec` and its `--trim` option. The commits
+after 67c39b3 change only documents, the pending reasons and `doc/plots/rx_tt.png`. Each
+corner's column is the worst value over its samples and its `at` points; a dash is a row
+that the run did not measure (not built yet, or no value, as listed in `signoff/pending`).
 
-| row | limit | figure | run |
-|---|---|---|---|
-| conversion_gain | >= 18 dB | 24.8 dB at tt; 24.0 dB at ss_hot, 24.8 dB at ss_cold | rx at tt, commit 51a20b8; ss_hot and ss_cold from commit b0b42c7 (image first, no tone envelope) |
-| function_tt | >= 36 dB | 35.16 dB with the old hand-set codes (52, 0), missed; 36.31 dB at (58, 6) but with a window that moved 257 uV; (54, 0) is not yet run | rx at tt, commit 51a20b8 and three runs of other codes (below) |
-| function | >= 10 dB | 25.2 dB at ss_hot, 29.0 dB at ss_cold (codes 52, 0) | rx, commit b0b42c7 |
-| power | <= 20 mW | 16.8 mW at tt | rx at tt, commit 51a20b8 (codes 52, 0) |
-| quadrature | 88 to 92 deg | 90.6 at tt, 90.1 at ss_hot, 90.1 at ss_cold | rx, commits 51a20b8 and b0b42c7 |
-| s11 | <= -8 dB | -10.43 dB at ss_hot, 902 MHz (the worst case of the previous landing) | s11, working tree of 870edb5 |
-| image_rejection | >= 36 dB | open (see below) | trim |
-| off_current | <= 50 uA | 12.1 uA at ss_hot | wakeup, working tree of 8f3f529 |
-| wake_time | <= 1 us | not settled by the end of the run: at least 0.315 us at ss_hot | wakeup, same run |
-| tia_phase_margin and the other loops | >= 45 deg | 77.5, 71.0, 91.6, 65.1, 79.8, 77.8 deg at tt (tia, tia_cm, sum, sum_cm, vm_cm, tbuf) | loops at tt, 10 points a decade, commit 099bf48 |
-| lo_edge | <= 60 ps | 41.2 (tt), 47.6 (ss_hot), 44.5 (ss_cold), 35.0 (ff_cold) ps; 48.1 to 48.3 ps at ss_hot with four mismatch samples | blk_clkgen_pulses with the LO line on the testbench |
-| lo widths, spacing, runt | as locked | 24.58 to 25.36 %, at most 0.10 deg, at most 0.03 V | blk_clkgen_pulses, the four corners |
-| headroom_* | >= 50 mV | tia 104 to 157, vm 196 to 405, sumtia 108 to 159 mV; at ff, 85 C, 1.71 V: 172, 171, 132 mV | op, the four corners and the new rows with `at` |
-| tia_input_impedance | 195.5 to 264.5 ohm | 230.5 (tt), 260.0 (ss_hot), 247.4 (ss_cold), 199.8 (ff_cold); 211.2 at ff, 85 C, 1.71 V | blk_tia_zin |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | unit | status in the run |
+|---|---|---|---|---|---|---|---|
+| conversion_gain | >= 18 | 24.82 | 24.05 | 24.87 | 25.21 | dB | met on the schematic |
+| image_rejection | >= 36 | - | - | - | - |  | not measured |
+| image_rejection_untrimmed | printed (stretch) | - | - | - | - |  | not measured (stretch) |
+| s11 | <= -8 | -12.12 | -10.43 | -11.42 | -11.57 | dB | met on the schematic |
+| oob_iip3 | >= 8 | - | - | - | - |  | not measured |
+| power | <= 20 | 16.8 | - | - | - | mW | met on the schematic |
+| test_pin | >= -1, <= 1 | -0.0274 | -0.04353 | -0.04397 | -0.01411 | dB | met on the schematic |
+| model_agreement | >= -1, <= 1 | - | - | - | - |  | not measured |
+| noise_figure | <= 9 (stretch) | 33.35 | 32.87 | 32.4 | 33.76 | dB | missed on the schematic (stretch) |
+| blocker_desense | >= 0 (stretch) | - | - | - | - |  | not measured (stretch) |
+| function_tt | >= 36 | 40.22 | - | - | - | dB | met on the schematic |
+| function | >= 10 | 40.22 | 24.64 | 28.12 | 21.07 | dB | met on the schematic |
+| tia_phase_margin | >= 45 | 77.48 | 81.15 | 89.97 | 73.24 | deg | met on the schematic |
+| tia_cm_phase_margin | >= 45 | 70.98 | 72.84 | 74.9 | 69.19 | deg | met on the schematic |
+| sum_phase_margin | >= 45 | 91.56 | 93.3 | 94.65 | 90.18 | deg | met on the schematic |
+| sum_cm_phase_margin | >= 45 | 65.12 | 63.53 | 64.9 | 66.89 | deg | met on the schematic |
+| tbuf_phase_margin | >= 45 | 77.83 | 81.26 | 80.95 | 73.93 | deg | met on the schematic |
+| startup | <= 1 | 0.04083 | 0.05141 | 0.0519 | 0.02966 | us | met on the schematic |
+| logic_bench | <= 0 | - | - | - | - |  | not measured |
+| logic_reset | <= 0 | - | - | - | - |  | not measured |
+| flow_setup_slack | >= 0 | - | - | - | - |  | not measured |
+| flow_hold_slack | >= 0 | - | - | - | - |  | not measured |
+| flow_violations | <= 0 | - | - | - | - |  | not measured |
+| lo_width_0 | >= 23.5, <= 26.5 | 25.19 | 24.6 | 25.32 | 24.98 | % | met on the schematic |
+| lo_width_90 | >= 23.5, <= 26.5 | 25.16 | 24.58 | 25.28 | 24.96 | % | met on the schematic |
+| lo_width_180 | >= 23.5, <= 26.5 | 25.19 | 24.63 | 25.35 | 24.97 | % | met on the schematic |
+| lo_width_270 | >= 23.5, <= 26.5 | 25.2 | 24.64 | 25.36 | 24.98 | % | met on the schematic |
+| lo_spacing | <= 0.5 | 0.02537 | 0.09992 | 0.08574 | 0.01403 | deg | met on the schematic |
+| lo_runt | <= 0.3 | 0.001957 | 0.00634 | 0.001588 | 0.002611 | V | met on the schematic |
+| lo_edge | <= 60 | 41.23 | 47.62 | 44.54 | 35 | ps | met on the schematic |
+| quadrature | >= 88, <= 92 | 90.15 | 90.02 | 89.96 | 89.42 | deg | met on the schematic |
+| tia_input_impedance | >= 195.5, <= 264.5 | 230.5 | 260 | 247.5 | 199.9 | ohm | met on the schematic |
+| tia_input_phase | >= -15, <= 15 | -4.943 | -6.754 | -7.031 | -3.609 | deg | met on the schematic |
+| tia_gain | >= 18, <= 23 | 20.01 | 19.99 | 20.01 | 19.79 | dB | met on the schematic |
+| cr_capacitor_bias | >= 1 | 1.294 | 1.235 | 1.238 | 1.353 | V | met on the schematic |
+| cr_ratio | >= 0.8, <= 1.33 | 1.05 | 1.204 | 1.155 | 0.8909 |  | met on the schematic |
+| vm_gain_law | <= 1 | 0.09997 | 0.4734 | 0.5313 | 0.275 | % | met on the schematic |
+| vm_phase_law | <= 0.2 | 0.02027 | 0.05865 | 0.08476 | 0.1204 | deg | met on the schematic |
+| headroom_bias | >= 50 | 465.1 | 444.5 | 631.5 | 504 | mV | met on the schematic |
+| headroom_tia | >= 50 | 141.4 | 156.9 | 104.5 | 121.8 | mV | met on the schematic |
+| headroom_vm | >= 50 | 341.8 | 272.8 | 195.9 | 404.6 | mV | met on the schematic |
+| headroom_sumtia | >= 50 | 139.8 | 159.3 | 107.7 | 113.9 | mV | met on the schematic |
+| headroom_tbuf | >= 50 | 463 | 425.9 | 257.6 | 479 | mV | met on the schematic |
+| vm_cm_phase_margin | >= 45 | 79.79 | 79.67 | 79.03 | 79.43 | deg | met on the schematic |
+| wake_time | <= 1 | - | - | - | - |  | not measured |
+| headroom_tia_hot_low_supply | >= 50 | - | - | - | 172.1 | mV | met on the schematic |
+| headroom_vm_hot_low_supply | >= 50 | - | - | - | 171.3 | mV | met on the schematic |
+| headroom_sumtia_hot_low_supply | >= 50 | - | - | - | 131.6 | mV | met on the schematic |
+| tia_input_impedance_hot_low_supply | >= 195.5, <= 264.5 | - | - | - | 211.2 | ohm | met on the schematic |
+| tia_input_phase_hot_low_supply | >= -15, <= 15 | - | - | - | -3.106 | deg | met on the schematic |
+| off_current | <= 50 | 14.38 | 12.06 | 12.74 | 17.59 | uA | met on the schematic |
+
+The trim's jobs in the same run (image rejection after trim). Both ff_cold jobs stopped on
+the drift check: run B's image window at 280 ns moved 85 and 113 uV against 25 ns earlier,
+against tolerances of 72 and 53 uV (a tenth of trimmed images of 0.72 and 0.53 mV).
+
+| corner, sample | ir_db | ir_untrimmed_db | gain_db | gcode | pcode | pcode_room | c_over_r | offset_match_mv |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold, 1 | - | - | - | - | - | - | - | - |
+| ff_cold, 2 | - | - | - | - | - | - | - | - |
+| ss_cold, 1 | 33.0834 | 24.9083 | 24.8479 | 38 | -13 | 51 | 1.11362 | 1.3667e-10 |
+| ss_cold, 2 | 31.1523 | 21.9829 | 24.2387 | 28 | 10 | 53 | 1.16486 | 3.5534e-10 |
+| ss_hot, 1 | 29.5236 | 22.1848 | 23.7309 | 28 | -11 | 53 | 1.16003 | 5.76115e-10 |
+| ss_hot, 2 | 31.4223 | 19.9595 | 23.2374 | 19 | 10 | 53 | 1.21417 | 2.06053e-10 |
+| tt, 1 | 31.9333 | 38.6324 | 25.2413 | 59 | -9 | 55 | 1.01717 | 2.738e-10 |
+| tt, 2 | 40.4047 | 28.4504 | 24.7858 | 47 | 16 | 47 | 1.07134 | 2.54844e-10 |
 
 The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) takes the TIA's
 loop to -6.6 degrees of phase margin and its common-mode loop to 17.9 degrees at ff_cold
@@ -108,8 +161,8 @@ operating point, and the change to I-only leaves only the R branch to be read.
 
 The codes are not good enough yet, and image_rejection stays in `signoff/pending`. With the
 16.65 ps step, the trim at tt with the sign-off's two mismatch samples gave 31.9 dB after
-trim in sample 1 (codes 59, -9) and 40.4 dB in sample 2 (47, 16); the validation run's
-ss_hot jobs gave 29.5 and 31.4 dB. Runs of sample 1 at tt in normal mode show why:
+trim in sample 1 (codes 59, -9) and 40.4 dB in sample 2 (47, 16); a sign-off run of commit 67c39b3
+gave 29.5 and 31.4 dB at ss_hot. Runs of sample 1 at tt in normal mode show why:
 
 - The split's sum misses the normal-mode image at mid codes by 0.2 mV (of 0.79 mV). A
   test-mode reading (mode 11, both paths on with the test buffer on) matches the
@@ -144,7 +197,10 @@ rises 0.9 % over the last 50 ns of window starts), so the bench prints only a lo
 switch bias resistors pull from 1.71 V down to 0.57 V behind the 25 pF input capacitor, and the
 summing TIA's common-mode reference, which starts from vdd; each still moves by some 75 mV
 from one IF cycle to the next at the end of the run. The C branch's DC-isolation node moves
-10 mV and the TIA's reference and output common mode 3 mV.
+10 mV and the TIA's reference and output common mode 3 mV. In the run of commit 67c39b3
+(Results) the wake-up time at tt is 0.25 us; at ss_hot, ss_cold and ff_cold the end was not
+settled (the last 50 ns moved 0.93, 5.6 and 0.27 %) and the bench printed lower bounds of
+0.315, 0.385 and 0.265 us. Off current with en low: 14.4, 12.1, 12.7 and 17.6 uA.
 
 ### Crossed corners
 
@@ -187,14 +243,14 @@ of numerical error near 5 MHz at the IF output with no tone applied, the size of
 itself (Design failures). The finer step costs 1.4 times the CPU time. The loops bench
 sweeps 10 points a decade.
 
-The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. A receiver run costs
-about 1.1 CPU-seconds a nanosecond without mismatch and 1.35 with it when eight runs share
-this 8-core machine, as measured in this session's runs. From those rates a trim job (742 and
-822 ns) takes some 35 CPU-minutes and the eight of them some 280; rx, tpin, s11 and the
-wake-up bench add about 110, and the loop, block and fault benches about 40. That estimate,
-some 430 CPU-minutes in all, is 250 over the budget, and the trim alone is over it. On a
-2-core machine CI would take some 3.5 hours. `.ci/run` prints the figure it measures and the
-gap, and `python3 -m tools.cpu build/signoff/cuemix/spec` the simulator time per bench.
+The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. The run of commit
+67c39b3 behind the Results tables used 552 CPU-minutes (user and system, from `times`) and
+5,872 s of wall time on this 8-core machine, part of it shared with two trim jobs and one
+normal-mode run made for the trim's diagnosis. By ngspice's own analysis times (`python3 -m
+tools.cpu`) the trim took 381 minutes for its 16 runs, rx 106, the wake-up bench 62, s11 39,
+tpin 39, and the loop, block and other benches about 7. The trim alone is twice the budget,
+and the 16.65 ps step of rx and trim costs 1.4 times the 25 ps one. On a 2-core machine CI
+would take some 4.6 hours. `.ci/run` prints the figure it measures and the gap.
 
 ## Set-up and use
 
