@@ -185,7 +185,9 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - Settled starts, windows placed by measured settling, two-run trim jobs, a
        breakpoint-free clk2x source and reltol 2e-3 (half the time points for the same
        figures), and loop sweeps at 10 points a decade. Half-cycle windows were tried and
-       dropped (Design failures). The budget is not met: the README gives the CPU time per
-       bench and the gap.
+       dropped (Design failures). rx and trim step at 16.65 ps, 1.4 times the CPU of 25 ps,
+       because the 25 ps step left 0.3 to 0.9 mV of numerical error near 5 MHz, the size of
+       the image. The budget is not met: 552 CPU-minutes in the run of commit 67c39b3; the
+       README gives the CPU time per bench and the gap.
      - ``.ci/run`` prints its CPU total against the budget; ``tools/cpu.py`` per bench
 
