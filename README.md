@@ -175,8 +175,15 @@ gave 29.5 and 31.4 dB at ss_hot. Runs of sample 1 at tt in normal mode show why:
   law. Without mismatch the gain code moves the image 0.68 times the law between codes 52
   and 56, while the vector modulator's own bench follows the law to 0.1 %.
 
-The next step is to step the codes on a measured law, as the specification's procedure does
-on the model, instead of the block law.
+A run of the vector modulator into the summing TIA (blk_vm_law's circuit, AC at 5 MHz, tt)
+shows the same: the summing TIA's output follows the gain code 0.74 times the law between
+codes 52 and 56 and jumps 2.2 % between codes 63 and 64, where the law says 0.39 %, while
+the cells' currents into a short follow the law. The current that reaches the C branch
+depends on which cells are on; the likely cause is the cells' output conductance against
+the C branch's load. The next steps are in the circuit (cells whose output conductance is
+negligible against that load, or the same at every code), in a law bench that loads the
+outputs as the receiver does, and in a trim that steps the codes on a measured law, as the
+specification's procedure does on the model.
 
 ### Power-down and wake-up
 
