@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 architecture and the locked limits and working concrete cases by hand. A second reading
 of the plan added R-1 and R-2. The first landing (the whole receiver on the schematic at
 four corners) was read again with its waveforms and short runs at corners outside the
-locked set, which gave L-1 to L-8. Each row gives the failing case, how bad it is, what was
+locked set, which gave L-1 to L-8. Work on the trim after that gave T-1 and T-2. Each row gives the failing case, how bad it is, what was
 changed, and the bench or run that now covers it. "Open" in the last column means the
 covering run is not built yet; such items stand in ``signoff/pending``.
 
@@ -190,4 +190,19 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        the image. The budget is not met: 552 CPU-minutes in the run of commit 67c39b3; the
        README gives the CPU time per bench and the gap.
      - ``.ci/run`` prints its CPU total against the budget; ``tools/cpu.py`` per bench
-
+   * - T-1
+     - With a 25 ps maximum step, the receiver's outputs carry 0.3 to 0.9 mV of numerical
+       error near 5 MHz with no tone applied, the size of the image: rx read (54, 0) at
+       206 uV and failed its drift check, and the trim's images were not readable.
+     - false fail or pass (binding rows)
+     - rx and trim step at a 33rd of a clk2x period (16.65 ps), which leaves about 1 uV.
+     - ``rx`` and ``trim`` at every corner; no-tone runs recorded in Design failures
+   * - T-2
+     - The vector modulator's code-law bench reads the cells' currents into a short, but in
+       the receiver the gain code moves the summing TIA's output 0.74 times the law between
+       codes 52 and 56 and 2.2 % (law 0.39 %) between 63 and 64, so the trim, which trusts
+       the law, misses the null.
+     - blocks image rejection after trim
+     - Not mended yet: the cells' output conductance against the C branch's load is the
+       likely cause. A law bench loaded as the receiver loads the outputs comes with the fix.
+     - Open (``image_rejection`` stands in ``signoff/pending``)
