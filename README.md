@@ -114,9 +114,11 @@ loop to -6.6 degrees of phase margin and its common-mode loop to 17.9 degrees at
 (loops on a patched copy), so tia_phase_margin fails under it.
 
 rx sets the codes (54, 0) by hand. With the 16.65 ps step it reads 40.2 dB at tt (image
-537 uV against a wanted of 55 mV), and its image window moves 8.4 uV against the window 25 ns
+537 uV against a wanted of 55 mV; schematic, the CI run of commit 67c39b3 and a `signoff sim`
+run of commit f91c2cb agree), and its image window moves 8.4 uV against the window 25 ns
 earlier, against a tolerance of 54 uV. The null along the gain code lies near code 61 at tt
-(runs at 52, 54 and 56 with pcode 0, fitted); rx stays some 7 steps off it so that the image
+(schematic, design-time runs of rx's deck at codes 52, 54 and 56 with pcode 0 and reltol
+2e-4, on the circuit of commit f91c2cb, fitted; those decks are not in the project); rx stays some 7 steps off it so that the image
 it reads stays well above what its drift check can resolve (a few microvolts at 280 ns). The
 earlier step of 25 ps had left 0.3 to 0.9 mV of numerical error near 5 MHz at the IF output,
 which made (52, 0) read 35.2 dB and hid the null (Design failures).
@@ -161,8 +163,10 @@ operating point, and the change to I-only leaves only the R branch to be read.
 
 The codes are not good enough yet, and image_rejection stays in `signoff/pending`. With the
 16.65 ps step, the trim at tt with the sign-off's two mismatch samples gave 31.9 dB after
-trim in sample 1 (codes 59, -9) and 40.4 dB in sample 2 (47, 16); a sign-off run of commit 67c39b3
-gave 29.5 and 31.4 dB at ss_hot. Runs of sample 1 at tt in normal mode show why:
+trim in sample 1 (codes 59, -9) and 40.4 dB in sample 2 (47, 16); the CI run of commit 67c39b3
+gave 29.5 and 31.4 dB at ss_hot (all schematic; the table above). Design-time runs of sample 1
+at tt show why (schematic, the trim's own run folders and one more normal-mode run at mid
+codes from the same deck and mismatch draw, commit f91c2cb; not in the project):
 
 - The split's sum misses the normal-mode image at mid codes by 0.2 mV (of 0.79 mV). A
   test-mode reading (mode 11, both paths on with the test buffer on) matches the
@@ -175,8 +179,8 @@ gave 29.5 and 31.4 dB at ss_hot. Runs of sample 1 at tt in normal mode show why:
   law. Without mismatch the gain code moves the image 0.68 times the law between codes 52
   and 56, while the vector modulator's own bench follows the law to 0.1 %.
 
-A run of the vector modulator into the summing TIA (blk_vm_law's circuit, AC at 5 MHz, tt)
-shows the same: the summing TIA's output follows the gain code 0.74 times the law between
+A design-time run of the vector modulator into the summing TIA (blk_vm_law's circuit, AC at
+5 MHz, tt, schematic, commit fca8e04; the deck is not in the project) shows the same: the summing TIA's output follows the gain code 0.74 times the law between
 codes 52 and 56 and jumps 2.2 % between codes 63 and 64, where the law says 0.39 %, while
 the cells' currents into a short follow the law. The current that reaches the C branch
 depends on which cells are on; the likely cause is the cells' output conductance against

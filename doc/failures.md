@@ -228,6 +228,7 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Cause: not proven. The I-only part is read 140 ns after the change from Q-only mode, and that change steps the Q signal at the C branch, whose DC-isolation node then drifts for microseconds, as after a tone change.
 - Fix, first attempt: none made in the circuit; the comparison itself was wrong. The rx images behind it were read through the 25 ps step's numerical floor (see the simulation entry below); with the 16.65 ps step (52, 0) reads 37.9 dB, not 35.2.
 - Second attempt, with the 16.65 ps step: the trim at tt with the sign-off's two mismatch samples gave 31.9 dB after trim in sample 1 (codes 59, -9) and 40.4 dB in sample 2 (47, 16). A normal-mode run of sample 1 at mid codes puts the split's sum 0.2 mV off the normal-mode image (0.79 mV). Taking the run at mid codes and the run at (59, -9) apart, the phase code moved the image as the code law says (1.01 times) but the gain code's step from 64 to 59, across the major carry, moved it 3.7 times the law. Without mismatch the gain code moves the image 0.68 times the law between codes 52 and 56, where blk_vm_law's circuit (the vector modulator into the summing TIA, outputs read as currents) follows the gain law to 0.1 % at codes 0, 32, 47, 56, 59, 61, 63, 64, 65, 96 and 127 at tt, and the phase law to 3 % at codes -9 and 9. The vector modulator's gain law inside the receiver, with its real load and under mismatch, is what misses; the cause there is not found.
+- In the CI run of commit 67c39b3 the trim gave 29.5 and 31.4 dB at ss_hot and 33.1 and 31.2 dB at ss_cold, and both ff_cold jobs stopped on the drift check: run B's image window at 280 ns moved 85 and 113 uV against tolerances of 72 and 53 uV. Not mended; the image window there would need to open later.
 - Found after: driving the summing TIA from the vector modulator (blk_vm_law's circuit at tt, AC at 5 MHz, Q drive), the summing TIA's output follows the gain code 0.74 times the law between codes 52 and 56 and jumps 2.2 % between codes 63 and 64 (the law says 0.39 %), while the same cells read as currents into a short follow the law. So the Q' output current that reaches the C branch depends on which cells are on, not only on how many units: the likely cause is the cells' own output conductance against the C branch's finite load, larger for six small cells than for the one large cell. A further AC run (the same circuit, inputs quiet, 1 uA differential into the Q' outputs) reads 1.19 to 1.35 kohm across the Q' outputs from code 0 to 127, 1.8 % more at code 64 than at 63: the vector modulator's own output resistance is not large against the C branch's load and changes with the code as the gain does. The fix belongs in the circuit (cells whose output resistance stays large against the load, for example cascoded outputs, or is the same at every code) and in a law bench that loads the outputs as the receiver does.
 - Third attempt, in the procedure: the I part taken as the test-mode image at mid codes (both paths on; it matched a normal-mode run to 1.5 uV) less the Q-only reading, so the parts add up to the normal-mode image by construction. At tt it gave 31.1 dB (codes 58, -6) and 33.1 dB (45, 14): the gain law's miss dominates, and the variant costs 80 ns more a job, so it was set aside. Next: step the codes on a measured law (a code search, as the specification's procedure does on the model) instead of the block law.
 
