@@ -58,7 +58,7 @@ vs2 sin 0 0
 vs3 sqp 0 0
 vs4 sqn 0 0
 
-.save v(iop) v(ion) v(qop) v(qon) v(xsum.sum_p) v(xsum.mid_p) i(vddvm) i(vs1) i(vs2) i(vs3) i(vs4) i(vip) v(ip) v(in)
+.save v(ifp) v(ifn) v(iop) v(ion) v(qop) v(qon) v(xsum.sum_p) v(xsum.mid_p) i(vddvm) i(vs1) i(vs2) i(vs3) i(vs4) i(vip) v(ip) v(in)
 
 .control
 let vdc = @vdd[dc]
@@ -160,6 +160,125 @@ echo "g127 = $&g"
 let w = max(e, $gerr)
 set gerr = "$&w"
 echo "g_err_pct = $gerr"
+
+* g under load: the summing TIA's output with Q drive, against the law, each code
+* relative to code 64, over the codes that a trim reaches from mid scale. The cells'
+* currents into a short (above) follow the law; this reads what reaches the C branch.
+alter @vg0[dc] = 0
+alter @vg1[dc] = 0
+alter @vg2[dc] = 0
+alter @vg3[dc] = 0
+alter @vg4[dc] = 0
+alter @vg5[dc] = 0
+alter @vg6[dc] = $vh
+ac lin 1 5e6 5e6
+let lref = mag(v(ifp) - v(ifn))
+set pl = $curplot
+set lerr = 0
+alter @vg0[dc] = 0
+alter @vg1[dc] = 0
+alter @vg2[dc] = 0
+alter @vg3[dc] = $vh
+alter @vg4[dc] = 0
+alter @vg5[dc] = $vh
+alter @vg6[dc] = 0
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 40 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_40 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+alter @vg0[dc] = 0
+alter @vg1[dc] = 0
+alter @vg2[dc] = 0
+alter @vg3[dc] = 0
+alter @vg4[dc] = $vh
+alter @vg5[dc] = $vh
+alter @vg6[dc] = 0
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 48 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_48 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+alter @vg0[dc] = 0
+alter @vg1[dc] = 0
+alter @vg2[dc] = 0
+alter @vg3[dc] = $vh
+alter @vg4[dc] = $vh
+alter @vg5[dc] = $vh
+alter @vg6[dc] = 0
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 56 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_56 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+alter @vg0[dc] = 0
+alter @vg1[dc] = 0
+alter @vg2[dc] = $vh
+alter @vg3[dc] = $vh
+alter @vg4[dc] = $vh
+alter @vg5[dc] = $vh
+alter @vg6[dc] = 0
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 60 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_60 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+alter @vg0[dc] = $vh
+alter @vg1[dc] = $vh
+alter @vg2[dc] = $vh
+alter @vg3[dc] = $vh
+alter @vg4[dc] = $vh
+alter @vg5[dc] = $vh
+alter @vg6[dc] = 0
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 63 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_63 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+alter @vg0[dc] = $vh
+alter @vg1[dc] = 0
+alter @vg2[dc] = 0
+alter @vg3[dc] = 0
+alter @vg4[dc] = 0
+alter @vg5[dc] = 0
+alter @vg6[dc] = $vh
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 65 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_65 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+alter @vg0[dc] = 0
+alter @vg1[dc] = 0
+alter @vg2[dc] = 0
+alter @vg3[dc] = $vh
+alter @vg4[dc] = 0
+alter @vg5[dc] = 0
+alter @vg6[dc] = $vh
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 72 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_72 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+alter @vg0[dc] = 0
+alter @vg1[dc] = 0
+alter @vg2[dc] = 0
+alter @vg3[dc] = $vh
+alter @vg4[dc] = $vh
+alter @vg5[dc] = 0
+alter @vg6[dc] = $vh
+ac lin 1 5e6 5e6
+let e = 100 * abs(mag(v(ifp) - v(ifn)) / {$pl}.lref / ((0.75 + 88 / 254) / (0.75 + 64 / 254)) - 1)
+echo "g_loaded_88 = $&e"
+let w = max(e, $lerr)
+set lerr = "$&w"
+echo "g_loaded_err_pct = $lerr"
+alter @vg0[dc] = $vh
+alter @vg1[dc] = $vh
+alter @vg2[dc] = $vh
+alter @vg3[dc] = $vh
+alter @vg4[dc] = $vh
+alter @vg5[dc] = $vh
+alter @vg6[dc] = $vh
 alter @vg5[dc] = 0
 alter @vg4[dc] = 0
 alter @vg3[dc] = 0

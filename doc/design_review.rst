@@ -203,6 +203,12 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        codes 52 and 56 and 2.2 % (law 0.39 %) between 63 and 64, so the trim, which trusts
        the law, misses the null.
      - blocks image rejection after trim
-     - Not mended yet: the cells' output conductance against the C branch's load is the
-       likely cause. A law bench loaded as the receiver loads the outputs comes with the fix.
-     - Open (``image_rejection`` stands in ``signoff/pending``)
+     - The cause was the I and Q main cells' output conductance: signal at the outputs
+       returned through each cell's shared source node to whichever output the code chose.
+       Those cells now reach the outputs through lvt cascodes (the Q main cell's steering
+       switches are the cascodes), their pairs' bodies on vdd for room; the LSB and phase
+       cells got 1 um pairs and retuned weights. The summing TIA's output now follows the
+       law to 0.67 to 1.09 % over codes 40 to 88 against code 64 (4.8 % before, at tt);
+       the Q LSB cell's bits still read some 15 % light under load.
+     - ``vm_gain_law_loaded`` (blk_vm_law, every corner); trim confirmation in the sign-off
+       run (``image_rejection``)

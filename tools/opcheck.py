@@ -16,7 +16,7 @@ ANALOG = ["bias", "tia", "vm", "sumtia", "tbuf"]
 # any other device that conducts is held to the margin, so a new switch shows up as a miss
 NOT_SATURATED = re.compile(
     r"^x(en[pn]|s[npkr]|off[pn]|rsw|iboff|bpoff|foff[pn]|toff|kick[pn]|ibsw"
-    r"|nvref|[pn]_[iq]en_b|[pn]nor\d|[pn]any|[pn]inv_\w+|son_\w+|soff_\w+|sg\d_\d|sp\d_\d|poff"
+    r"|nvref|nvb|[pn]_[iq]en_b|[pn]nor\d|[pn]any|[pn]inv_\w+|[pn]buf_\w+|son_\w+|soff_\w+|sg[0-3]_\d|sp\d_\d|poff"
     r"|nen|pen|pref_on|nref_on|cmos_[np]|bcs|bsten)$", re.I)
 
 

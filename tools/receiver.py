@@ -14,11 +14,13 @@ IF = 5e6
 # some 46 ns in, and rx and trim raise the tone over 60 to 120 ns and cross-fade a change over 60 ns.
 # Windows on the large tones open FIRST after time zero and SETTLE after a tone or mode change;
 # image windows need the large tones' transient 0.1 % lower still and open FIRST_IMAGE and
-# SETTLE_IMAGE after. Placed by measured settling at ss_hot, the slowest corner.
+# SETTLE_IMAGE after. Placed by measured settling at ss_hot, the slowest corner. A trimmed
+# image of 50 uV needs the tone's onset, which halves every 20 ns there (950 uV of drift at
+# 200 ns, 50 uV at 280 ns), below a tenth of it: FIRST_IMAGE is 360 ns.
 WINDOW = 200e-9
 FIRST = 200e-9
 SETTLE = 140e-9
-FIRST_IMAGE = 280e-9
+FIRST_IMAGE = 360e-9
 SETTLE_IMAGE = 230e-9
 # the drift check compares each window with the same window this much earlier
 EARLIER = 25e-9
