@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 architecture and the locked limits and working concrete cases by hand. A second reading
 of the plan added R-1 and R-2. The first landing (the whole receiver on the schematic at
 four corners) was read again with its waveforms and short runs at corners outside the
-locked set, which gave L-1 to L-8. Work on the trim after that gave T-1 and T-2. Each row gives the failing case, how bad it is, what was
+locked set, which gave L-1 to L-8. Work on the trim after that gave T-1 to T-3. Each row gives the failing case, how bad it is, what was
 changed, and the bench or run that now covers it. "Open" in the last column means the
 covering run is not built yet; such items stand in ``signoff/pending``.
 
@@ -207,8 +207,19 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        returned through each cell's shared source node to whichever output the code chose.
        Those cells now reach the outputs through lvt cascodes (the Q main cell's steering
        switches are the cascodes), their pairs' bodies on vdd for room; the LSB and phase
-       cells got 1 um pairs and retuned weights. The summing TIA's output now follows the
-       law to 0.67 to 1.09 % over codes 40 to 88 against code 64 (4.8 % before, at tt);
-       the Q LSB cell's bits still read some 15 % light under load.
-     - ``vm_gain_law_loaded`` (blk_vm_law, every corner); trim confirmation in the sign-off
-       run (``image_rejection``)
+       cells got 1 um pairs and retuned weights, and the Q' load is 1.35 k to keep C/R at
+       1.05. The summing TIA's output now follows the law to 0.59 to 0.99 % over codes 40
+       to 88 against code 64 (4.8 % before, at tt); the Q LSB cell's bits still read some
+       15 % light under load. In the CI run of commit 586e594 the trim gives 43.0 to 55.2 dB
+       at tt, ss_hot and ss_cold (29.5 to 40.4 dB before).
+     - ``vm_gain_law_loaded`` (blk_vm_law, every corner, met); ``image_rejection`` (trim),
+       met in six of eight jobs, ff_cold open (T-3)
+   * - T-3
+     - At ff_cold the image window's phasor wanders by tens to hundreds of microvolts from
+       one window to the one 25 ns later (the trim's run B at 360 ns: 213 and 141 uV against
+       tolerances of 42 and 33 uV; rx at ff_cold 18 to 143 uV, inside its tolerance for a
+       4.2 mV image).
+     - blocks image rejection after trim at ff_cold
+     - Not mended: the cause is not found; a finer time step (as T-1) is the first thing to
+       try.
+     - Open (``image_rejection`` stands in ``signoff/pending``)

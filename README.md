@@ -33,32 +33,32 @@ production trim sets the gain and phase codes from what a tester sees at the tes
 ## Results
 
 All figures are from the **schematic** (no layout is extracted yet). The tables come from
-one whole run of `.ci/run` on a clean clone of commit 67c39b3 with an empty HOME, made on
-2026-12-20 (SIGNOFF OPEN: every failing item stands in `signoff/pending`), written out by
-`python3 -m tools.results build/signoff/cuemix/spec` and its `--trim` option. The commits
-after 67c39b3 change only documents, the pending reasons and `doc/plots/rx_tt.png`. Each
-corner's column is the worst value over its samples and its `at` points; a dash is a row
+one whole run of `.ci/run` on a clean clone of commit 586e594 with an empty HOME, made on
+2026-12-21 (SIGNOFF OPEN: every failing item stands in `signoff/pending`; tests 51 passed),
+written out by `python3 -m tools.results build/signoff/cuemix/spec` and its `--trim` option.
+The commits after 586e594 change only documents, the pending reasons and `doc/plots/rx_tt.png`.
+Each corner's column is the worst value over its samples and its `at` points; a dash is a row
 that the run did not measure (not built yet, or no value, as listed in `signoff/pending`).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit | status in the run |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | >= 18 | 24.82 | 24.05 | 24.87 | 25.21 | dB | met on the schematic |
+| conversion_gain | >= 18 | 23.79 | 22.81 | 23.63 | 24.35 | dB | met on the schematic |
 | image_rejection | >= 36 | - | - | - | - |  | not measured |
 | image_rejection_untrimmed | printed (stretch) | - | - | - | - |  | not measured (stretch) |
-| s11 | <= -8 | -12.12 | -10.43 | -11.42 | -11.57 | dB | met on the schematic |
+| s11 | <= -8 | -12.02 | -10.36 | -11.38 | -12.37 | dB | met on the schematic |
 | oob_iip3 | >= 8 | - | - | - | - |  | not measured |
-| power | <= 20 | 16.8 | - | - | - | mW | met on the schematic |
-| test_pin | >= -1, <= 1 | -0.0274 | -0.04353 | -0.04397 | -0.01411 | dB | met on the schematic |
+| power | <= 20 | 16.87 | - | - | - | mW | met on the schematic |
+| test_pin | >= -1, <= 1 | -0.02641 | -0.04289 | -0.04413 | -0.01656 | dB | met on the schematic |
 | model_agreement | >= -1, <= 1 | - | - | - | - |  | not measured |
 | noise_figure | <= 9 (stretch) | 33.35 | 32.87 | 32.4 | 33.76 | dB | missed on the schematic (stretch) |
 | blocker_desense | >= 0 (stretch) | - | - | - | - |  | not measured (stretch) |
-| function_tt | >= 36 | 40.22 | - | - | - | dB | met on the schematic |
-| function | >= 10 | 40.22 | 24.64 | 28.12 | 21.07 | dB | met on the schematic |
-| tia_phase_margin | >= 45 | 77.48 | 81.15 | 89.97 | 73.24 | deg | met on the schematic |
-| tia_cm_phase_margin | >= 45 | 70.98 | 72.84 | 74.9 | 69.19 | deg | met on the schematic |
-| sum_phase_margin | >= 45 | 91.56 | 93.3 | 94.65 | 90.18 | deg | met on the schematic |
-| sum_cm_phase_margin | >= 45 | 65.12 | 63.53 | 64.9 | 66.89 | deg | met on the schematic |
-| tbuf_phase_margin | >= 45 | 77.83 | 81.26 | 80.95 | 73.93 | deg | met on the schematic |
+| function_tt | >= 36 | 43.78 | - | - | - | dB | met on the schematic |
+| function | >= 10 | 43.78 | 23.2 | 26.24 | 21.97 | dB | met on the schematic |
+| tia_phase_margin | >= 45 | 76.81 | 80.54 | 88.95 | 72.68 | deg | met on the schematic |
+| tia_cm_phase_margin | >= 45 | 70.23 | 72.15 | 74.09 | 68.33 | deg | met on the schematic |
+| sum_phase_margin | >= 45 | 92.02 | 93.74 | 95.13 | 90.69 | deg | met on the schematic |
+| sum_cm_phase_margin | >= 45 | 65.1 | 63.52 | 64.88 | 66.87 | deg | met on the schematic |
+| tbuf_phase_margin | >= 45 | 77.83 | 81.26 | 80.95 | 73.94 | deg | met on the schematic |
 | startup | <= 1 | 0.04083 | 0.05141 | 0.0519 | 0.02966 | us | met on the schematic |
 | logic_bench | <= 0 | - | - | - | - |  | not measured |
 | logic_reset | <= 0 | - | - | - | - |  | not measured |
@@ -72,62 +72,64 @@ that the run did not measure (not built yet, or no value, as listed in `signoff/
 | lo_spacing | <= 0.5 | 0.02537 | 0.09992 | 0.08574 | 0.01403 | deg | met on the schematic |
 | lo_runt | <= 0.3 | 0.001957 | 0.00634 | 0.001588 | 0.002611 | V | met on the schematic |
 | lo_edge | <= 60 | 41.23 | 47.62 | 44.54 | 35 | ps | met on the schematic |
-| quadrature | >= 88, <= 92 | 90.15 | 90.02 | 89.96 | 89.42 | deg | met on the schematic |
+| quadrature | >= 88, <= 92 | 90.17 | 90.09 | 90.03 | 89.45 | deg | met on the schematic |
 | tia_input_impedance | >= 195.5, <= 264.5 | 230.5 | 260 | 247.5 | 199.9 | ohm | met on the schematic |
 | tia_input_phase | >= -15, <= 15 | -4.943 | -6.754 | -7.031 | -3.609 | deg | met on the schematic |
 | tia_gain | >= 18, <= 23 | 20.01 | 19.99 | 20.01 | 19.79 | dB | met on the schematic |
 | cr_capacitor_bias | >= 1 | 1.294 | 1.235 | 1.238 | 1.353 | V | met on the schematic |
-| cr_ratio | >= 0.8, <= 1.33 | 1.05 | 1.204 | 1.155 | 0.8909 |  | met on the schematic |
-| vm_gain_law | <= 1 | 0.09997 | 0.4734 | 0.5313 | 0.275 | % | met on the schematic |
-| vm_phase_law | <= 0.2 | 0.02027 | 0.05865 | 0.08476 | 0.1204 | deg | met on the schematic |
+| cr_ratio | >= 0.8, <= 1.33 | 1.054 | 1.198 | 1.148 | 0.9027 |  | met on the schematic |
+| vm_gain_law | <= 1 | 0.2645 | 0.5332 | 0.8025 | 0.05604 | % | met on the schematic |
+| vm_phase_law | <= 0.2 | 0.04639 | 0.1628 | 0.1147 | 0.1006 | deg | met on the schematic |
+| vm_gain_law_loaded | <= 1 | 0.7644 | 0.586 | 0.6893 | 0.9879 | % | met on the schematic |
 | headroom_bias | >= 50 | 465.1 | 444.5 | 631.5 | 504 | mV | met on the schematic |
 | headroom_tia | >= 50 | 141.4 | 156.9 | 104.5 | 121.8 | mV | met on the schematic |
-| headroom_vm | >= 50 | 341.8 | 272.8 | 195.9 | 404.6 | mV | met on the schematic |
+| headroom_vm | >= 50 | 113.6 | 94.79 | 116 | 131.8 | mV | met on the schematic |
 | headroom_sumtia | >= 50 | 139.8 | 159.3 | 107.7 | 113.9 | mV | met on the schematic |
 | headroom_tbuf | >= 50 | 463 | 425.9 | 257.6 | 479 | mV | met on the schematic |
-| vm_cm_phase_margin | >= 45 | 79.79 | 79.67 | 79.03 | 79.43 | deg | met on the schematic |
+| vm_cm_phase_margin | >= 45 | 79.34 | 79.17 | 78.7 | 79.05 | deg | met on the schematic |
 | wake_time | <= 1 | - | - | - | - |  | not measured |
 | headroom_tia_hot_low_supply | >= 50 | - | - | - | 172.1 | mV | met on the schematic |
-| headroom_vm_hot_low_supply | >= 50 | - | - | - | 171.3 | mV | met on the schematic |
+| headroom_vm_hot_low_supply | >= 50 | - | - | - | 76.2 | mV | met on the schematic |
 | headroom_sumtia_hot_low_supply | >= 50 | - | - | - | 131.6 | mV | met on the schematic |
 | tia_input_impedance_hot_low_supply | >= 195.5, <= 264.5 | - | - | - | 211.2 | ohm | met on the schematic |
 | tia_input_phase_hot_low_supply | >= -15, <= 15 | - | - | - | -3.106 | deg | met on the schematic |
 | off_current | <= 50 | 14.38 | 12.06 | 12.74 | 17.59 | uA | met on the schematic |
 
-The trim's jobs in the same run (image rejection after trim). Both ff_cold jobs stopped on
-the drift check: run B's image window at 280 ns moved 85 and 113 uV against 25 ns earlier,
-against tolerances of 72 and 53 uV (a tenth of trimmed images of 0.72 and 0.53 mV).
+The trim's jobs in the same run (image rejection after trim, with the sign-off's two mismatch
+samples). Six of the eight meet 36 dB, from 43.0 to 55.2 dB. Both ff_cold jobs stopped on the
+drift check: run B's image window at 360 ns moved 213 and 141 uV against 25 ns earlier,
+against tolerances of 42 and 33 uV (a tenth of trimmed images of 0.42 and 0.33 mV).
 
 | corner, sample | ir_db | ir_untrimmed_db | gain_db | gcode | pcode | pcode_room | c_over_r | offset_match_mv |
 |---|---|---|---|---|---|---|---|---|
 | ff_cold, 1 | - | - | - | - | - | - | - | - |
 | ff_cold, 2 | - | - | - | - | - | - | - | - |
-| ss_cold, 1 | 33.0834 | 24.9083 | 24.8479 | 38 | -13 | 51 | 1.11362 | 1.3667e-10 |
-| ss_cold, 2 | 31.1523 | 21.9829 | 24.2387 | 28 | 10 | 53 | 1.16486 | 3.5534e-10 |
-| ss_hot, 1 | 29.5236 | 22.1848 | 23.7309 | 28 | -11 | 53 | 1.16003 | 5.76115e-10 |
-| ss_hot, 2 | 31.4223 | 19.9595 | 23.2374 | 19 | 10 | 53 | 1.21417 | 2.06053e-10 |
-| tt, 1 | 31.9333 | 38.6324 | 25.2413 | 59 | -9 | 55 | 1.01717 | 2.738e-10 |
-| tt, 2 | 40.4047 | 28.4504 | 24.7858 | 47 | 16 | 47 | 1.07134 | 2.54844e-10 |
+| ss_cold, 1 | 42.9636 | 27.2291 | 23.7987 | 43 | -16 | 48 | 1.08633 | 2.52313e-11 |
+| ss_cold, 2 | 48.0678 | 21.8447 | 23.2803 | 26 | 9 | 54 | 1.17353 | 3.84777e-10 |
+| ss_hot, 1 | 45.0193 | 23.7126 | 22.7784 | 33 | -15 | 49 | 1.13699 | 3.99493e-10 |
+| ss_hot, 2 | 55.2421 | 19.9554 | 22.2944 | 17 | 8 | 55 | 1.22223 | 5.38266e-10 |
+| tt, 1 | 46.1972 | 40.8723 | 24.3411 | 62 | -12 | 52 | 1.0058 | 2.63269e-10 |
+| tt, 2 | 50.843 | 26.5567 | 23.822 | 42 | 13 | 50 | 1.09412 | 5.68661e-10 |
 
 The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) takes the TIA's
-loop to -6.6 degrees of phase margin and its common-mode loop to 17.9 degrees at ff_cold
-(loops on a patched copy), so tia_phase_margin fails under it.
+loop to -4.9 degrees of phase margin at ff_cold and to 13.4 degrees at best over the corners
+(loops on a patched copy, in the same run), so tia_phase_margin fails under it.
 
-rx sets the codes (54, 0) by hand. With the 16.65 ps step it reads 40.2 dB at tt (image
-537 uV against a wanted of 55 mV; schematic, the CI run of commit 67c39b3 and a `signoff sim`
-run of commit f91c2cb agree), and its image window moves 8.4 uV against the window 25 ns
-earlier, against a tolerance of 54 uV. The null along the gain code lies near code 61 at tt
-(schematic, design-time runs of rx's deck at codes 52, 54 and 56 with pcode 0 and reltol
-2e-4, on the circuit of commit f91c2cb, fitted; those decks are not in the project); rx stays some 7 steps off it so that the image
-it reads stays well above what its drift check can resolve (a few microvolts at 280 ns). The
-earlier step of 25 ps had left 0.3 to 0.9 mV of numerical error near 5 MHz at the IF output,
-which made (52, 0) read 35.2 dB and hid the null (Design failures).
+rx sets the codes (54, 0) by hand. In the same run it reads 43.8 dB at tt (image 316 uV
+against a wanted of 48.9 mV), and its image window moves 0.1 uV against the window 25 ns
+earlier, against a tolerance of 32 uV. The null lies near (51.0, -1.0) at tt (schematic,
+a linear fit of the image phasors of design-time `signoff sim` runs of rx's deck at (54, 0),
+(62, 0) and (54, 12) on the circuits of commit 586e594 with the image window at 280 ns;
+those decks are not in the project); rx stays some 3 steps off it so that the image it reads
+stays well above what its drift check can resolve. The earlier step of 25 ps had left 0.3
+to 0.9 mV of numerical error near 5 MHz at the IF output, which hid the null (Design
+failures).
 
 ![rx at tt](doc/plots/rx_tt.png)
 
-`doc/plots/rx_tt.png`: the IF output and the two TIA outputs of a `signoff sim` run of rx at
-tt with the decks of commit f91c2cb (schematic, codes 54 and 0, 16.65 ps step), drawn by
-`tools/plot_rx.py`; the shaded spans are the image and wanted windows.
+`doc/plots/rx_tt.png`: the IF output and the two TIA outputs of rx at tt in the CI run of
+commit 586e594 (schematic, codes 54 and 0, 16.65 ps step), drawn by `tools/plot_rx.py`; the
+shaded spans are the image and wanted windows.
 
 Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
 every analog block biased. ctrl and the clock divider start in their reset state (`.ic` on
@@ -138,7 +140,7 @@ an abrupt start or change kicks the C branch's DC-isolation node (a microsecond 
 constant) and its tail leaks into the 5 MHz DFT. A run fails where its log shows a transient
 operating point, where the LO or the reference is not running in a window (DR-8), or where
 a window's 5 MHz phasor differs from the same window 25 ns earlier by more than a tenth of
-the smallest tone read from that window. rx reads the image first, 280 ns in, and the wanted
+the smallest tone read from that window. rx reads the image first, 360 ns in, and the wanted
 after the tone change.
 
 ### Image rejection after trim
@@ -161,33 +163,34 @@ trimmed wanted scaled back by the gain code, with its R and C parts equal by des
 Q-only is read first because the C branch's bias node settles with its mode from the
 operating point, and the change to I-only leaves only the R branch to be read.
 
-The codes are not good enough yet, and image_rejection stays in `signoff/pending`. With the
-16.65 ps step, the trim at tt with the sign-off's two mismatch samples gave 31.9 dB after
-trim in sample 1 (codes 59, -9) and 40.4 dB in sample 2 (47, 16); the CI run of commit 67c39b3
-gave 29.5 and 31.4 dB at ss_hot (all schematic; the table above). Design-time runs of sample 1
-at tt show why (schematic, the trim's own run folders and one more normal-mode run at mid
-codes from the same deck and mismatch draw, commit f91c2cb; not in the project):
+The trim meets 36 dB in six of its eight jobs in the CI run of commit 586e594: 46.2 and
+50.8 dB at tt, 45.0 and 55.2 dB at ss_hot, 43.0 and 48.1 dB at ss_cold (schematic; the
+table above). Both ff_cold jobs stop on the drift check of run B's image window, so
+image_rejection stays in `signoff/pending`. At ff_cold the image window's phasor wanders
+from one window to the one 25 ns later: in the trim's sample 1 the drift falls to 0.2 uV at
+320 ns and rises to 213 uV at 360 ns, and in rx at ff_cold (hand-set codes, a 4.2 mV image)
+it runs between 18 and 143 uV over windows from 200 to 360 ns. That looks like the numerical
+floor that a 25 ps step left at tt, at the fast corner's sharper edges, but a finer step has
+not been tried on it yet; the cause is not found. The previous CI run (commit 67c39b3) gave 29.5 to 40.4 dB
+where it gave a figure.
 
-- The split's sum misses the normal-mode image at mid codes by 0.2 mV (of 0.79 mV). A
-  test-mode reading (mode 11, both paths on with the test buffer on) matches the
-  normal-mode image to 1.5 uV. Taking the I part as that reading less the Q-only part makes
-  the parts add up; that variant gave 31.1 and 33.1 dB at tt, no better, so it is not in the
-  bench (Design failures).
-- What dominates is the gain law inside the receiver. Between sample 1's run at mid codes
-  and its run at (59, -9), the phase code moved the image as the code law says (1.01 times),
-  but the gain code's step from 64 to 59, across the major carry, moved it 3.7 times the
-  law. Without mismatch the gain code moves the image 0.68 times the law between codes 52
-  and 56, while the vector modulator's own bench follows the law to 0.1 %.
-
-A design-time run of the vector modulator into the summing TIA (blk_vm_law's circuit, AC at
-5 MHz, tt, schematic, commit fca8e04; the deck is not in the project) shows the same: the summing TIA's output follows the gain code 0.74 times the law between
-codes 52 and 56 and jumps 2.2 % between codes 63 and 64, where the law says 0.39 %, while
-the cells' currents into a short follow the law. The current that reaches the C branch
-depends on which cells are on; the likely cause is the cells' output conductance against
-the C branch's load. The next steps are in the circuit (cells whose output conductance is
-negligible against that load, or the same at every code), in a law bench that loads the
-outputs as the receiver does, and in a trim that steps the codes on a measured law, as the
-specification's procedure does on the model.
+What changed is the vector modulator. The trim trusts the code law, and before, the gain
+code moved the image inside the receiver 0.68 times the law between codes 52 and 56 and 3.7
+times across the major carry (tt, sample 1). The cells' currents into a short followed the
+law; what missed was the voltage that reaches the summing TIA. The I and Q main cells carry
+450 uA in 0.35 um pairs whose output conductance sat across the 1.5 k loads: a signal at the
+outputs returned through each cell's shared source node to whichever output the code had
+steered each segment to, so the output resistance moved with the code (1.19 to 1.35 kohm,
+1.8 % between codes 63 and 64). Now those two cells reach the outputs through lvt cascodes
+(in the Q main cell the steering switches are the cascodes, their "on" gate at 0.24 vdd), and
+their pairs' bodies go to vdd, which lifts their sources some 0.1 V for the room. The Q LSB
+and phase cells keep nfet switches into the outputs and got 1 um pairs. blk_vm_law now also
+reads the gain law into the summing TIA, codes 40 to 88 against code 64
+(`vm_gain_law_loaded`, limit 1 %): 0.59 to 0.99 % over the corners, where the old circuit
+read 4.8 % at tt (a design-time run of the same deck on commit 0e5292f's cells). The Q' load
+is 1.35 k against 1.5 k on I': with equal loads the summing TIA's C/R balance rose from 1.05
+to 1.14 at tt and pushed the nulls to low gain codes. Design failures records the attempts on
+the way, and Design review row T-2 the finding.
 
 ### Power-down and wake-up
 
@@ -200,18 +203,18 @@ cycle, stepped every 5 ns) stays within 1 % of its value at the end of the run. 
 run's last 50 ns of windows still differ by more than 0.2 %, the end does not count as
 settled and the bench prints the time only as a lower bound (`wake_at_least_us`).
 
-At ss_hot the supply current is 12.1 uA with en low and clk2x still (leakage only) and 668 uA
-with clk2x running, all of it the clock generator's divider and input buffers. The LO starts
-49.7 ns after en. The IF amplitude has not settled by the end of the 620 ns run (it still
-rises 0.9 % over the last 50 ns of window starts), so the bench prints only a lower bound of
-0.315 us and the row stands in `signoff/pending`. The slow nodes are the RF node, which the
-switch bias resistors pull from 1.71 V down to 0.57 V behind the 25 pF input capacitor, and the
-summing TIA's common-mode reference, which starts from vdd; each still moves by some 75 mV
-from one IF cycle to the next at the end of the run. The C branch's DC-isolation node moves
-10 mV and the TIA's reference and output common mode 3 mV. In the run of commit 67c39b3
-(Results) the wake-up time at tt is 0.25 us; at ss_hot, ss_cold and ff_cold the end was not
-settled (the last 50 ns moved 0.93, 5.6 and 0.27 %) and the bench printed lower bounds of
-0.315, 0.385 and 0.265 us. Off current with en low: 14.4, 12.1, 12.7 and 17.6 uA.
+In the CI run of commit 586e594 (Results) the supply current with en low and clk2x still
+(leakage only) is 14.4, 12.1, 12.7 and 17.6 uA at tt, ss_hot, ss_cold and ff_cold, and 638 to
+729 uA with clk2x running, all of it the clock generator's divider and input buffers. The LO
+starts 49.6 to 49.7 ns after en. At no corner has the IF amplitude settled by the end of the
+620 ns run: over the last 50 ns of window starts it still moves 0.47, 0.98, 6.2 and 1.1 %,
+so the bench prints only lower bounds of 0.27, 0.345, 0.385 and 0.355 us and the row stands in
+`signoff/pending`. Before the vector modulator was cascoded tt settled at 0.25 us (run of
+commit 67c39b3). The slow nodes are the RF node, which the switch bias resistors pull from
+vdd down to some 0.57 V behind the 25 pF input capacitor (it still moves 30, 73, 291 and
+9 mV from one IF cycle to the next at the end of the run), and the summing TIA's common-mode
+reference, which starts from vdd (43, 79, 23 and 8 mV); the C branch's DC-isolation node
+moves 4 to 15 mV and the TIA's reference and output common mode 0.1 to 3 mV.
 
 ### Crossed corners
 
@@ -219,32 +222,37 @@ The locked corners pair slow transistors with high resistors and fast with low, 
 supply and temperature that hurt each most. The specification's ranges also allow the
 crossings below, which `make crossed` runs (`signoff run benches/crossed.toml`, the block
 benches op, blk_tia_zin, blk_sum_cr, blk_vm_law and blk_clkgen_pulses with their rows). CI
-does not run it. The figures are from `signoff sim` runs of those benches, one bench and
-corner at a time, on the schematic; the configuration was not run whole.
+does not run it. The "missed first" column comes from `signoff sim` runs of those benches,
+one bench and corner at a time, on earlier circuits; the "now" column from one whole run of
+that configuration on the circuits of commit 586e594 (schematic; SIGNOFF FAIL on the three
+rows below, 16 of 19 items passed).
 
 | crossing | supply, temperature | what missed first | now |
 |---|---|---|---|
-| fs, resistors high and low | 1.71 V, 85 C | CMFB pairs of the TIA, vm and summing TIA in triode (-105, -101, -79 mV); TIA input 276.2 ohm (high) | headroom met (worst 53.5 mV in the vm); input impedance open |
+| fs, resistors high and low | 1.71 V, 85 C | CMFB pairs of the TIA, vm and summing TIA in triode (-105, -101, -79 mV); TIA input 276.2 ohm (high) | headroom met (worst 62.0 mV in the summing TIA, 64.5 mV in the vm); input impedance open |
 | ff, resistors low | 1.71 V, 85 C | vm CMFB 0.5 mV, summing TIA output cascodes -77 mV | met; rows `headroom_*_hot_low_supply` and `tia_input_*_hot_low_supply` hold it in the sign-off |
-| ff, resistors high | 1.71 V, 85 C | vm 18.8 mV, sumtia -0.5 mV; TIA input 276.8 ohm; phase law 0.246 degrees | headroom met; input impedance and phase law open |
+| ff, resistors high | 1.71 V, 85 C | vm 18.8 mV, sumtia -0.5 mV; TIA input 276.8 ohm; phase law 0.246 degrees | headroom met, phase law 0.074 degrees; input impedance open |
 | sf, resistors high and low | 1.71 V, 85 C | sumtia -6.8 mV (low); TIA input 269.8 ohm (high) | headroom met; input impedance open |
-| ss, resistors low | 1.71 V, 85 C and -40 C | sumtia output cascodes -12.7 mV; TIA input 188.7 ohm (cold) | headroom met; input impedance open |
-| fs, sf at -40 C | 1.71 V | TIA input 195.1 ohm (fs, resistors low) | open |
+| ss, resistors low | 1.71 V, 85 C and -40 C | sumtia output cascodes -12.7 mV; TIA input 188.7 ohm (cold) | headroom met; input impedance open; phase law 0.246 degrees at 85 C on the cascoded vm, open |
+| fs, sf at -40 C | 1.71 V | TIA input 195.1 ohm (fs, resistors low) | input impedance open; gain law 1.21 % at sf, resistors high, on the cascoded vm, open |
 | ss, resistors high | 1.89 V, -40 C | nothing | met |
 | fs, sf, ss, ff (LO) | as above | switch-gate edge 60 to 63 ps at fs and sf, 85 C and sf, -40 C once the LO line was on the testbench | 44.6 to 47.6 ps after the larger final inverter |
 
 The two open items stand in `signoff/pending`. The TIA input impedance spreads 1.42 to 1.47
 times over all combinations against the budget's 1.35, because res_high_po moves some 14 %
 with its own corner and the kit narrows it with fast transistors; a trimmed or
-resistor-independent input impedance is needed. The vector modulator's gain law reads 1.70 %
-(limit 1 %) and its phase law 0.246 degrees (limit 0.2) at fs and ff, 85 C.
+resistor-independent input impedance is needed. On the cascoded vector modulator the gain law
+reads 1.21 % (limit 1 %) at sf, -40 C, resistors high, and the phase law 0.246 degrees
+(limit 0.2) at ss, 85 C, resistors low; before, they missed at fs and ff, 85 C (1.70 % and
+0.246 degrees).
 
 ### CPU time
 
 The receiver benches start settled, so each run simulates only what it reads: about 46 ns
 until ctrl releases lo_en, the settling after the LO starts, and one IF cycle (200 ns) a
 window. Windows on the large tones open 200 ns in and 140 ns after a change; image windows
-open 280 ns in and 230 ns after a change (`tools/receiver.py`). The clk2x source is a smooth
+open 360 ns in and 230 ns after a change (`tools/receiver.py`): a trimmed image of 50 uV needs
+the tone's onset, which halves every 20 ns at ss_hot, below a tenth of it. The clk2x source is a smooth
 tanh of a cosine with 32 ps edges, which sets no breakpoints, and the receiver decks run at
 reltol 2e-3. tpin, s11 and the wake-up bench, which read only large tones, step at 25 ps at
 most: 28,000 time points for 700 ns against 55,600 with the pulse source, for the same
@@ -255,13 +263,13 @@ itself (Design failures). The finer step costs 1.4 times the CPU time. The loops
 sweeps 10 points a decade.
 
 The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. The run of commit
-67c39b3 behind the Results tables used 552 CPU-minutes (user and system, from `times`) and
-5,872 s of wall time on this 8-core machine, part of it shared with two trim jobs and one
-normal-mode run made for the trim's diagnosis. By ngspice's own analysis times (`python3 -m
-tools.cpu`) the trim took 381 minutes for its 16 runs, rx 106, the wake-up bench 62, s11 39,
-tpin 39, and the loop, block and other benches about 7. The trim alone is twice the budget,
-and the 16.65 ps step of rx and trim costs 1.4 times the 25 ps one. On a 2-core machine CI
-would take some 4.6 hours. `.ci/run` prints the figure it measures and the gap.
+586e594 behind the Results tables used 651 CPU-minutes (user and system, from `times`) and
+6,088 s of wall time on this 8-core machine, part of it shared with two one-core design-time
+runs. By ngspice's own analysis times (`python3 -m tools.cpu`) the trim took 366 minutes for
+its 16 runs, rx 100, the wake-up bench 76, tpin 45, s11 42, and the loop, block and other
+benches about 12. The trim alone is twice the budget; the later image windows (360 ns) added
+80 ns to every rx run and every trim's run B. On a 2-core machine CI would take some 5.4 hours.
+`.ci/run` prints the figure it measures and the gap.
 
 ## Set-up and use
 

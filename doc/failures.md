@@ -231,6 +231,7 @@ Each entry is a design attempt that failed, its cause and its fix.
 - In the CI run of commit 67c39b3 the trim gave 29.5 and 31.4 dB at ss_hot and 33.1 and 31.2 dB at ss_cold, and both ff_cold jobs stopped on the drift check: run B's image window at 280 ns moved 85 and 113 uV against tolerances of 72 and 53 uV. Not mended; the image window there would need to open later.
 - Found after: driving the summing TIA from the vector modulator (blk_vm_law's circuit at tt, AC at 5 MHz, Q drive), the summing TIA's output follows the gain code 0.74 times the law between codes 52 and 56 and jumps 2.2 % between codes 63 and 64 (the law says 0.39 %), while the same cells read as currents into a short follow the law. So the Q' output current that reaches the C branch depends on which cells are on, not only on how many units: the likely cause is the cells' own output conductance against the C branch's finite load, larger for six small cells than for the one large cell. A further AC run (the same circuit, inputs quiet, 1 uA differential into the Q' outputs) reads 1.19 to 1.35 kohm across the Q' outputs from code 0 to 127, 1.8 % more at code 64 than at 63: the vector modulator's own output resistance is not large against the C branch's load and changes with the code as the gain does. The fix belongs in the circuit (cells whose output resistance stays large against the load, for example cascoded outputs, or is the same at every code) and in a law bench that loads the outputs as the receiver does.
 - Third attempt, in the procedure: the I part taken as the test-mode image at mid codes (both paths on; it matched a normal-mode run to 1.5 uV) less the Q-only reading, so the parts add up to the normal-mode image by construction. At tt it gave 31.1 dB (codes 58, -6) and 33.1 dB (45, 14): the gain law's miss dominates, and the variant costs 80 ns more a job, so it was set aside. Next: step the codes on a measured law (a code search, as the specification's procedure does on the model) instead of the block law.
+- Fourth attempt, in the circuit: the vector modulator's output resistance (see the vm entry below). With it the trim gave 43.0 to 55.2 dB at tt, ss_hot and ss_cold in the CI run of commit 586e594 (codes 17 to 62 in gain, -16 to 13 in phase); ff_cold is open (see the entry on the image windows).
 
 ## rx: hand-set codes off the null after the circuit changes
 - Failed: with this session's circuit changes (LO drivers, CMFB biasing, RF node bias) the hand-set codes (52, 0) give 35.16 dB at tt against the 36 dB of function_tt. Codes (56, 6), (57, 7) and (58, 6), taken from a linear estimate, read 32.1, 35.9 and 36.3 dB, and their image windows moved 103 to 257 uV against 25 ns earlier (27 uV at (52, 0)).
@@ -253,3 +254,4 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: with the cascoded vector modulator the trim at tt gave 46.0 dB after trim in sample 1, but sample 2 (codes 42, 13) and both ss_hot samples (33, -15 and 17, 8) stopped on run B's drift check: their images, 50 to 270 uV, moved 43 to 50 uV against 25 ns earlier at 280 ns.
 - Cause: the image tone's onset transient. In run B's data at ss_hot the image window's drift halves every 20 ns: 950 uV at 200 ns, 480 at 220, 230 at 240, 110 at 260, 50 at 280. The windows had been placed for images of some 300 uV; a trimmed image is a tenth of that.
 - Fix: image windows open 360 ns in (FIRST_IMAGE), in rx and in the trim's run B; rx's deck moves its tone change to 560 ns and stops at 902 ns. It costs 80 ns a run. At tt sample 2 the drift also rose again between the windows at 260 and 280 ns (10 to 48 uV), from something in the last 20 ns before the tone change at 480 ns, not found.
+- In the CI run of commit 586e594 the six tt, ss_hot and ss_cold jobs passed the check and gave 43.0 to 55.2 dB after trim. Both ff_cold jobs still stopped on it: sample 1's image window drifts 0.2 uV at 320 ns and then 60 uV at 340 ns and 213 uV at 360 ns, sample 2's 1 uV at 220 ns and then 31 to 241 uV from 260 ns on. rx at ff_cold wanders too, 18 to 143 uV over windows from 200 to 360 ns (inside its tolerance for a 4.2 mV image), and rx holds its mode pins still, so it is not the trim deck's mode-pin breakpoint at the tone change. It looks like the numerical floor that the 25 ps step left at tt, at the fast corner's sharper edges; not yet tried with a finer step. Not mended; Design review row T-3.
