@@ -220,6 +220,8 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        tolerances of 42 and 33 uV; rx at ff_cold 18 to 143 uV, inside its tolerance for a
        4.2 mV image).
      - blocks image rejection after trim at ff_cold
-     - Not mended: the cause is not found; a finer time step (as T-1) is the first thing to
-       try.
+     - Not mended. Mostly numerical, as T-1 at the fast corner's sharper edges: rx at ff_cold
+       with an 11 ps step reads the image 10 % lower and its windows move 3 to 38 uV
+       (18 to 143 uV at 16.65 ps). A finer step at ff_cold, or one that holds the error
+       below a few microvolts, is the fix to try.
      - Open (``image_rejection`` stands in ``signoff/pending``)

@@ -169,9 +169,10 @@ table above). Both ff_cold jobs stop on the drift check of run B's image window,
 image_rejection stays in `signoff/pending`. At ff_cold the image window's phasor wanders
 from one window to the one 25 ns later: in the trim's sample 1 the drift falls to 0.2 uV at
 320 ns and rises to 213 uV at 360 ns, and in rx at ff_cold (hand-set codes, a 4.2 mV image)
-it runs between 18 and 143 uV over windows from 200 to 360 ns. That looks like the numerical
-floor that a 25 ps step left at tt, at the fast corner's sharper edges, but a finer step has
-not been tried on it yet; the cause is not found. The previous CI run (commit 67c39b3) gave 29.5 to 40.4 dB
+it runs between 18 and 143 uV over windows from 200 to 360 ns. It is mostly numerical, the
+floor that a 25 ps step left at tt, at the fast corner's sharper edges: a design-time run of
+rx's deck at ff_cold with an 11 ps step (a 50th of a clk2x period) reads the image 10 % lower
+(3.72 against 4.10 to 4.16 mV) and its windows move 3 to 38 uV. ff_cold needs a finer step. The previous CI run (commit 67c39b3) gave 29.5 to 40.4 dB
 where it gave a figure.
 
 What changed is the vector modulator. The trim trusts the code law, and before, the gain

@@ -254,4 +254,4 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: with the cascoded vector modulator the trim at tt gave 46.0 dB after trim in sample 1, but sample 2 (codes 42, 13) and both ss_hot samples (33, -15 and 17, 8) stopped on run B's drift check: their images, 50 to 270 uV, moved 43 to 50 uV against 25 ns earlier at 280 ns.
 - Cause: the image tone's onset transient. In run B's data at ss_hot the image window's drift halves every 20 ns: 950 uV at 200 ns, 480 at 220, 230 at 240, 110 at 260, 50 at 280. The windows had been placed for images of some 300 uV; a trimmed image is a tenth of that.
 - Fix: image windows open 360 ns in (FIRST_IMAGE), in rx and in the trim's run B; rx's deck moves its tone change to 560 ns and stops at 902 ns. It costs 80 ns a run. At tt sample 2 the drift also rose again between the windows at 260 and 280 ns (10 to 48 uV), from something in the last 20 ns before the tone change at 480 ns, not found.
-- In the CI run of commit 586e594 the six tt, ss_hot and ss_cold jobs passed the check and gave 43.0 to 55.2 dB after trim. Both ff_cold jobs still stopped on it: sample 1's image window drifts 0.2 uV at 320 ns and then 60 uV at 340 ns and 213 uV at 360 ns, sample 2's 1 uV at 220 ns and then 31 to 241 uV from 260 ns on. rx at ff_cold wanders too, 18 to 143 uV over windows from 200 to 360 ns (inside its tolerance for a 4.2 mV image), and rx holds its mode pins still, so it is not the trim deck's mode-pin breakpoint at the tone change. A rerun of sample 1's run B from its own folder (the same mismatch draw) with the mode pins' breakpoint moved out of the run gave the same drifts to 0.1 uV, and in it the TIA outputs move as well (I 56 and 194 uV, Q 93 and 100 uV of 31 mV at the windows at 340 and 360 ns, against 0.1 to 1.8 uV at 280 to 320 ns), so the disturbance comes before the vector modulator. It may be the numerical floor that the 25 ps step left at tt, at the fast corner's sharper edges; not yet shown. Not mended; Design review row T-3.
+- In the CI run of commit 586e594 the six tt, ss_hot and ss_cold jobs passed the check and gave 43.0 to 55.2 dB after trim. Both ff_cold jobs still stopped on it: sample 1's image window drifts 0.2 uV at 320 ns and then 60 uV at 340 ns and 213 uV at 360 ns, sample 2's 1 uV at 220 ns and then 31 to 241 uV from 260 ns on. rx at ff_cold wanders too, 18 to 143 uV over windows from 200 to 360 ns (inside its tolerance for a 4.2 mV image), and rx holds its mode pins still, so it is not the trim deck's mode-pin breakpoint at the tone change. A rerun of sample 1's run B from its own folder (the same mismatch draw) with the mode pins' breakpoint moved out of the run gave the same drifts to 0.1 uV, and in it the TIA outputs move as well (I 56 and 194 uV, Q 93 and 100 uV of 31 mV at the windows at 340 and 360 ns, against 0.1 to 1.8 uV at 280 to 320 ns), so the disturbance comes before the vector modulator. It is mostly numerical: rx's deck at ff_cold with a 50th of a clk2x period (11 ps) in place of a 33rd (a design-time `signoff sim` run, commit 586e594's cells, the deck not in the project) reads an image of 3.72 mV where the 16.65 ps step read 4.10 to 4.16 mV, TIA outputs 1 % apart, and its image windows move 3 to 38 uV against 25 ns earlier where the CI run's moved 18 to 143 uV (TIA outputs 4 to 35 uV against 8 to 315 uV). At ff_cold the edges are sharper, and a 33rd of the period no longer resolves them. Not mended: a finer step at ff_cold costs some 1.5 times its CPU time, and 11 ps still leaves tens of microvolts; Design review row T-3.
