@@ -133,13 +133,13 @@ xmi_b ci_b bin si_b vdd sky130_fd_pr__pfet_01v8_lvt w=228.6 l=0.35 nf=127 ad=33.
 csi_a si_a vss 10f
 csi_b si_b vss 10f
 * The I and Q main cells carry 450 uA between them and their pairs' output conductance
-* (some 2/V of their current) sat across the 1.5 k loads: as the gain code moved segments
+* (about 0.4/V of their current, from the output resistance read) sat across the 1.5 k loads: as the gain code moved segments
 * between the outputs, the output resistance moved with it (1.19 to 1.35 k over the codes).
 * Each of their outputs now reaches its node through an lvt pfet common-gate stage (an
 * always-on one here, the steering switches in the Q main cell), at one current density,
 * 1.11 uA/um, so all of their pairs see one drain voltage. Their pairs' bodies go to vdd:
 * the body effect lifts their sources by some 0.1 V, the room the cascode needs. The Q LSB
-* and phase cells carry 22 uA together, too little to matter, and keep their switches.
+* and phase cells carry 27 uA together, too little to matter, and keep their switches.
 xci_a ion vb ci_a ci_a sky130_fd_pr__pfet_01v8_lvt w=181.44 l=0.35 nf=32 ad=27.9531 as=27.9531 pd=202.64 ps=202.64 $ 200 uA at 1.11 uA/um
 xci_b iop vb ci_b ci_b sky130_fd_pr__pfet_01v8_lvt w=181.44 l=0.35 nf=32 ad=27.9531 as=27.9531 pd=202.64 ps=202.64
 
@@ -165,6 +165,9 @@ xcqf_b qop vb cqf_b cqf_b sky130_fd_pr__pfet_01v8_lvt w=181.44 l=0.35 nf=32 ad=2
 * Q LSB cell, bits 0 to 3: the same blocks at 1/508 each
 * Keep every segment at 4 fingers or more, because narrower devices fall into
 * other model bins and their current density differs by tens of percent.
+* Its pairs, and the phase cells' pairs, are 1 um long: at 0.35 um their weak-inversion
+* current moved with the drain voltage (output conductance and DIBL) enough to set the
+* LSB weights 3 % apart and to make the weights follow the output swing.
 xtql_a sql_a pt vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ 7 uA, twice the first cut, whose sparse blocks sat 0.1 V below their gates at fs, 85 C
 xtql_b sql_b pt vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xrdql sql_a sql_b vss sky130_fd_pr__res_high_po_0p35 l=177.4 $ sets the cell's weight (segment weights measured into a short at tt)
@@ -211,6 +214,7 @@ xsg6_3 qop g6_b qb6 qb6 sky130_fd_pr__pfet_01v8_lvt w=22.68 l=0.35 nf=4 ad=4.932
 xsg6_4 qon g6_l qb6 qb6 sky130_fd_pr__pfet_01v8_lvt w=22.68 l=0.35 nf=4 ad=4.9329 as=4.9329 pd=35.76 ps=35.76
 
 * p main cell, bits 4 to 6: a block weighs 8*tan(5 deg)/64
+* 1 um pairs, as the Q LSB cell's
 xtpm_a spm_a pt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 11.5 uA
 xtpm_b spm_b pt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrdpm spm_a spm_b vss sky130_fd_pr__res_high_po_0p35 l=60.25 $ sets the cell's weight, as xrdql
@@ -224,6 +228,7 @@ cspm_a spm_a vss 5f
 cspm_b spm_b vss 5f
 
 * p LSB cell, bits 0 to 3 and the fixed -1 block, so p = pcode*tan(5 deg)/64
+* 1 um pairs, as the Q LSB cell's
 xtpl_a spl_a pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 8 uA, six times the first cut for headroom as in the Q LSB cell
 xtpl_b spl_b pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xrdpl spl_a spl_b vss sky130_fd_pr__res_high_po_0p35 l=544.5 $ sets the cell's weight, as xrdql
