@@ -34,10 +34,16 @@ ctpn tpn 0 10p
 .option klu reltol=2e-3
 .save v(ifp) v(ifn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate) i(vdd)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-* The step is a 33rd of a clk2x period (16.65 ps): at 25 ps the clock and LO edges fall unresolved
-* between steps, and the IF output carries some 0.3 to 0.9 mV of broadband numerical error near
-* 5 MHz with no tone applied, the size of the image itself. A 33rd leaves about 1 uV.
-.tran {1/(2*lo)/33} {tstop}
+* Fixed time grid: the step is a 32nd of a clk2x period (17.17 ps) and trtol 20 keeps the
+* truncation-error control from cutting it, so every clock and LO edge falls at the same place on
+* the grid in every cycle and in all four LO phases (a quarter LO period is 16 steps). The
+* numerical error then repeats each cycle and adds nothing near 5 MHz. Where the step follows the
+* edges (a 33rd with the default trtol) the error differs from cycle to cycle and from phase to
+* phase: at ff_cold the image window wandered by up to 213 uV and Q/I read 0.984 at -90.6 degrees
+* with no mismatch; on the grid Q/I reads 0.9999 at -89.98 degrees, windows 25 ns apart agree to
+* 1 uV, and the TIA output and the image lie within 0.6 % and 1.6 degrees of a 96th-period step.
+.option trtol=20
+.tran {1/(2*lo)/32} {tstop}
 .control
 run
 let out = v(ifp) - v(ifn)

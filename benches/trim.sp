@@ -30,9 +30,9 @@ ctpn tpn 0 10p
 .option klu reltol=2e-3
 .save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-* The step is a 33rd of a clk2x period (16.65 ps), as in rx.sp: at 25 ps the unresolved clock and
-* LO edges leave some 0.3 to 0.9 mV of numerical error near 5 MHz at the outputs.
-.tran {1/(2*lo)/33} {t_stop}
+* Fixed time grid of a 32nd of a clk2x period, as in rx.sp and for the reasons given there.
+.option trtol=20
+.tran {1/(2*lo)/32} {t_stop}
 .control
 run
 let out = v(ifp) - v(ifn)

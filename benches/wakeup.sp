@@ -3,7 +3,7 @@ wakeup: power-up of the whole receiver from en low, wanted tone; supply current 
 .include ../top/start_state.spice
 .include codes.spice
 .param gcode=52 pcode=0
-.param lo=910e6 va=3.1623m tclk={5/lo} ten=20n tstop=620n
+.param lo=910e6 va=3.1623m tclk={5/lo} ten=20n tstop=780n
 
 * clk2x as in clk2x.spice, held low until tclk so the first few ns show the static current
 bck_p ckp 0 v = {vdd/2}*(1 - tanh(6*(time < tclk ? 1 : cos(4*pi*lo*time))))
@@ -33,7 +33,10 @@ ctpn tpn 0 10p
 .option klu reltol=2e-3
 .save v(ifp) v(ifn) v(xtop.xmix.x0.gate) i(vdd) v(xtop.rf) v(xtop.xsum.vr06) v(xtop.xsum.mid_p)
 .save v(xtop.xtiai.vref) v(xtop.ip) v(xtop.in) @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-.tran 25p {tstop}
+* Fixed time grid of a 32nd of a clk2x period, as in rx.sp: with a 25 ps step the edges fall
+* between steps and the IF amplitude wandered by 0.1 to 0.3 % from window to window after settling.
+.option trtol=20
+.tran {1/(2*lo)/32} {tstop}
 .control
 run
 let out = v(ifp) - v(ifn)

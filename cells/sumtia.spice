@@ -64,8 +64,9 @@ xccm_n ifn cms sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xpref_on vr_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrref1 vr_top vr06 vss sky130_fd_pr__res_high_po_0p35 l=175
 xrref2 vr06 vr_bot vss sky130_fd_pr__res_high_po_0p35 l=125
-* decoupled so the pair's gate charge does not move the reference
-xcvr vr06 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* decoupled so the pair's gate charge does not move the reference; 0.2 pF, a fifth of the first
+* 22 um square, which left the reference 8 to 79 mV from settled 600 ns after en
+xcvr vr06 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xnref_on vr_bot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpctail ctl pb vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.5 nf=4 ad=4.176 as=6.264 pd=29.96 ps=44.94 $ 80 uA
 xpcms cma cms ctl ctl sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 uA, twice the first width for a smaller V_SG at ss_cold

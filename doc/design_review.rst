@@ -185,9 +185,9 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - Settled starts, windows placed by measured settling, two-run trim jobs, a
        breakpoint-free clk2x source and reltol 2e-3 (half the time points for the same
        figures), and loop sweeps at 10 points a decade. Half-cycle windows were tried and
-       dropped (Design failures). rx and trim step at 16.65 ps, 1.4 times the CPU of 25 ps,
-       because the 25 ps step left 0.3 to 0.9 mV of numerical error near 5 MHz, the size of
-       the image. The budget is not met: 552 CPU-minutes in the run of commit 67c39b3; the
+       dropped (Design failures). rx, trim and the wake-up bench run on a fixed grid of a 32nd
+       of a clk2x period (T-1, T-3), because the 25 ps step left 0.3 to 0.9 mV of numerical
+       error near 5 MHz, the size of the image. The budget is not met: 552 CPU-minutes in the run of commit 67c39b3; the
        README gives the CPU time per bench and the gap.
      - ``.ci/run`` prints its CPU total against the budget; ``tools/cpu.py`` per bench
    * - T-1
@@ -195,7 +195,8 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        error near 5 MHz with no tone applied, the size of the image: rx read (54, 0) at
        206 uV and failed its drift check, and the trim's images were not readable.
      - false fail or pass (binding rows)
-     - rx and trim step at a 33rd of a clk2x period (16.65 ps), which leaves about 1 uV.
+     - rx and trim stepped at a 33rd of a clk2x period (16.65 ps), which left about 1 uV at
+       tt but not at ff_cold (T-3); they now run on a fixed grid of a 32nd.
      - ``rx`` and ``trim`` at every corner; no-tone runs recorded in Design failures
    * - T-2
      - The vector modulator's code-law bench reads the cells' currents into a short, but in
@@ -220,8 +221,10 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        tolerances of 42 and 33 uV; rx at ff_cold 18 to 143 uV, inside its tolerance for a
        4.2 mV image).
      - blocks image rejection after trim at ff_cold
-     - Not mended. Mostly numerical, as T-1 at the fast corner's sharper edges: rx at ff_cold
-       with an 11 ps step reads the image 10 % lower and its windows move 3 to 38 uV
-       (18 to 143 uV at 16.65 ps). A finer step at ff_cold, or one that holds the error
-       below a few microvolts, is the fix to try.
-     - Open (``image_rejection`` stands in ``signoff/pending``)
+     - Numerical: at ff_cold's sharper edges the truncation-error control still cut some
+       of the 16.65 ps steps, so the grid differed between LO cycles and between the four
+       phases (Q/I 0.984 at -90.6 degrees with no mismatch). The receiver decks now run on
+       a fixed grid, a 32nd of a clk2x period with trtol 20, so each LO phase sees the same
+       grid every cycle: Q/I 0.9999 at -89.98 degrees, windows 25 ns apart within 1 uV, and
+       within 0.5 % and 1.6 degrees of a 96th-period step.
+     - ``rx``, ``trim`` and ``wakeup`` at every corner; ``image_rejection``

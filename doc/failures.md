@@ -255,3 +255,13 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Cause: the image tone's onset transient. In run B's data at ss_hot the image window's drift halves every 20 ns: 950 uV at 200 ns, 480 at 220, 230 at 240, 110 at 260, 50 at 280. The windows had been placed for images of some 300 uV; a trimmed image is a tenth of that.
 - Fix: image windows open 360 ns in (FIRST_IMAGE), in rx and in the trim's run B; rx's deck moves its tone change to 560 ns and stops at 902 ns. It costs 80 ns a run. At tt sample 2 the drift also rose again between the windows at 260 and 280 ns (10 to 48 uV), from something in the last 20 ns before the tone change at 480 ns, not found.
 - In the CI run of commit 586e594 the six tt, ss_hot and ss_cold jobs passed the check and gave 43.0 to 55.2 dB after trim. Both ff_cold jobs still stopped on it: sample 1's image window drifts 0.2 uV at 320 ns and then 60 uV at 340 ns and 213 uV at 360 ns, sample 2's 1 uV at 220 ns and then 31 to 241 uV from 260 ns on. rx at ff_cold wanders too, 18 to 143 uV over windows from 200 to 360 ns (inside its tolerance for a 4.2 mV image), and rx holds its mode pins still, so it is not the trim deck's mode-pin breakpoint at the tone change. A rerun of sample 1's run B from its own folder (the same mismatch draw) with the mode pins' breakpoint moved out of the run gave the same drifts to 0.1 uV, and in it the TIA outputs move as well (I 56 and 194 uV, Q 93 and 100 uV of 31 mV at the windows at 340 and 360 ns, against 0.1 to 1.8 uV at 280 to 320 ns), so the disturbance comes before the vector modulator. It is mostly numerical: rx's deck at ff_cold with a 50th of a clk2x period (11 ps) in place of a 33rd (a design-time `signoff sim` run, commit 586e594's cells, the deck not in the project) reads an image of 3.72 mV where the 16.65 ps step read 4.10 to 4.16 mV, TIA outputs 1 % apart, and its image windows move 3 to 38 uV against 25 ns earlier where the CI run's moved 18 to 143 uV (TIA outputs 4 to 35 uV against 8 to 315 uV). At ff_cold the edges are sharper, and a 33rd of the period no longer resolves them. Not mended: a finer step at ff_cold costs some 1.5 times its CPU time, and 11 ps still leaves tens of microvolts; Design review row T-3.
+
+## wakeup: the IF output had not settled by the end of the run
+- Failed: in the CI run of commit 586e594 the wake-up bench printed only lower bounds (0.27 to 0.385 us): over the last 50 ns of window starts of its 620 ns run the IF amplitude still moved 0.47 to 6.2 %.
+- Cause: three things together, seen in design-time `signoff sim` runs that saved each stage's output. The TIA's common-mode reference (0.8 pF on its divider) came down from vdd in some 150 ns at ss_cold, and the CMFB held the TIA outputs at the rail until it had; the summing TIA's reference (1 pF) still moved 8 to 79 mV a cycle at the end. At ss_cold the TIAs leave the rail only at about 160 ns (the bias is up at 80 ns), and the RF node then comes down from vdd behind the 25 pF input capacitor: the mixer's baseband amplitude is 0.9 % low at the window starting at 425 ns and 0.15 % at 500 ns. And the 25 ps step's numerical error (see the entry on the time grid) made the amplitude wander 0.1 to 0.3 % from window to window after settling, so even a settled run could fail the end check.
+- Fix: the two references' capacitors are 0.17 and 0.2 pF (9 and 10 um MIM squares) (the loops bench at ss_cold reads the same margins to 0.5 degree), the bench runs on the fixed time grid of rx, and it runs for 780 ns instead of 620. The RF node's settling is left as it is; it sets the figure at ss_cold.
+
+## simulation: a step that follows the edges wanders at ff_cold
+- Failed: in the CI run of commit 586e594 both ff_cold trim jobs stopped on run B's drift check (213 and 141 uV against 42 and 33 uV), with the 16.65 ps step of the entry above.
+- Cause: numerical. With a 33rd of a clk2x period and the default trtol the truncation-error control still cuts some steps at ff_cold's sharper edges (2,455 of 25,596 points rejected in 400 ns), so the grid differs from one LO cycle to the next and between the four LO phases, whose quarter-period offset is 16.5 steps. Design-time runs of rx's deck at ff_cold (`signoff sim`, image tone only, no mismatch, 400 to 460 ns) show it: the TIA output moved 2.5 % and the image 10 degrees between tolerance settings (abstol 1e-9, vntol 1e-5, trtol 20, none of which lowered the Newton iterations a point), and Q/I read 0.984 at -90.6 degrees where the circuit is symmetric.
+- Fix: a fixed grid. The step is a 32nd of a clk2x period (17.17 ps, a quarter LO period is 16 steps) and trtol 20 keeps the error control from cutting it (2 points rejected in 460 ns). Q/I then reads 0.9999 at -89.98 degrees, windows 25 ns apart agree to 1 uV, and against a 96th of a period (5.7 ps, also uncut) the TIA output is 0.5 % high and the 3.7 mV image 0.45 % high and 1.6 degrees off; a 48th and a 64th lie within 0.3 % and 0.6 degrees of it. A 24th still cut 113 steps and a 16th cut most of them. rx, the trim and the wake-up bench run on the grid; at ff_cold it costs 24 % less CPU time than the 33rd (runs side by side), and at tt about the same as the CI runs of the 33rd. The trim at ff_cold then gave 48.7 and 52.2 dB after trim (codes 79 to 104 in gain, -12 to 17 in phase) and 45.4 and 47.8 dB at tt (design-time runs on the cells with the wake-up entry's capacitors).
