@@ -159,10 +159,9 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - The image's I-only and Q-only parts are read at the test pins in one run, phase
        referred to the RF source. The phase code's I-signal term uses the C/R ratio that
        the two parts imply; a test shows that 10 % error in it leaves the image more than
-       50 dB down. Inside the receiver the gain code moves the image 0.68 to 3.7 times the
-       block law, and the split's sum misses the normal-mode image by 0.2 mV at tt with
-       mismatch, so the codes still miss and image rejection after trim stays open (Design
-       failures).
+       50 dB down. Inside the receiver the gain code first moved the image 0.68 to 3.7 times the
+       block law (T-2), and at ff_cold the image windows wandered (T-3); with both mended
+       the trim meets 36 dB in all eight jobs.
      - ``trim``; ``tests/test_trim.py``
    * - L-6
      - en low left the vector modulator on (774 uA, tail gate floating), and a fallen-back
@@ -214,7 +213,7 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        15 % light under load. In the CI run of commit 586e594 the trim gives 43.0 to 55.2 dB
        at tt, ss_hot and ss_cold (29.5 to 40.4 dB before).
      - ``vm_gain_law_loaded`` (blk_vm_law, every corner, met); ``image_rejection`` (trim),
-       met in six of eight jobs, ff_cold open (T-3)
+       met in all eight jobs once T-3 was fixed
    * - T-3
      - At ff_cold the image window's phasor wanders by tens to hundreds of microvolts from
        one window to the one 25 ns later (the trim's run B at 360 ns: 213 and 141 uV against

@@ -115,20 +115,20 @@ The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) ta
 loop to -4.9 degrees of phase margin at ff_cold and to 13.4 degrees at best over the corners
 (loops on a patched copy, in the same run), so tia_phase_margin fails under it.
 
-rx sets the codes (54, 0) by hand. In the same run it reads 43.8 dB at tt (image 316 uV
-against a wanted of 48.9 mV), and its image window moves 0.1 uV against the window 25 ns
-earlier, against a tolerance of 32 uV. The null lies near (51.0, -1.0) at tt (schematic,
-a linear fit of the image phasors of design-time `signoff sim` runs of rx's deck at (54, 0),
-(62, 0) and (54, 12) on the circuits of commit 586e594 with the image window at 280 ns;
-those decks are not in the project); rx stays some 3 steps off it so that the image it reads
-stays well above what its drift check can resolve. The earlier step of 25 ps had left 0.3
-to 0.9 mV of numerical error near 5 MHz at the IF output, which hid the null (Design
-failures).
+rx sets the codes (54, 0) by hand. In the same run it reads 44.4 dB at tt (image 296 uV
+against a wanted of 49.0 mV), and its image window moves 0.02 uV against the window 25 ns
+earlier, against a tolerance of 30 uV. A linear fit of the image phasors of design-time
+`signoff sim` runs of rx's deck at (54, 0), (62, 0) and (54, 12) on the circuits of commit
+586e594, with the 16.65 ps step and the image window at 280 ns (decks not in the project),
+put the null near (51.0, -1.0) at tt; it has not been fitted again on the fixed time grid.
+rx stays some steps off the null so that the image it reads stays well above what its drift
+check can resolve. The earlier step of 25 ps had left 0.3 to 0.9 mV of numerical error near
+5 MHz at the IF output, which hid the null (Design failures).
 
 ![rx at tt](doc/plots/rx_tt.png)
 
 `doc/plots/rx_tt.png`: the IF output and the two TIA outputs of rx at tt in the CI run of
-commit 586e594 (schematic, codes 54 and 0, 16.65 ps step), drawn by `tools/plot_rx.py`; the
+commit 1ac16e3 (schematic, codes 54 and 0, fixed time grid), drawn by `tools/plot_rx.py`; the
 shaded spans are the image and wanted windows.
 
 Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
@@ -204,18 +204,23 @@ cycle, stepped every 5 ns) stays within 1 % of its value at the end of the run. 
 run's last 50 ns of windows still differ by more than 0.2 %, the end does not count as
 settled and the bench prints the time only as a lower bound (`wake_at_least_us`).
 
-In the CI run of commit 586e594 (Results) the supply current with en low and clk2x still
-(leakage only) is 14.4, 12.1, 12.7 and 17.6 uA at tt, ss_hot, ss_cold and ff_cold, and 638 to
-729 uA with clk2x running, all of it the clock generator's divider and input buffers. The LO
-starts 49.6 to 49.7 ns after en. At no corner has the IF amplitude settled by the end of the
-620 ns run: over the last 50 ns of window starts it still moves 0.47, 0.98, 6.2 and 1.1 %,
-so the bench prints only lower bounds of 0.27, 0.345, 0.385 and 0.355 us and the row stands in
-`signoff/pending`. Before the vector modulator was cascoded tt settled at 0.25 us (run of
-commit 67c39b3). The slow nodes are the RF node, which the switch bias resistors pull from
-vdd down to some 0.57 V behind the 25 pF input capacitor (it still moves 30, 73, 291 and
-9 mV from one IF cycle to the next at the end of the run), and the summing TIA's common-mode
-reference, which starts from vdd (43, 79, 23 and 8 mV); the C branch's DC-isolation node
-moves 4 to 15 mV and the TIA's reference and output common mode 0.1 to 3 mV.
+In the CI run of commit RUNID (Results) the supply current with en low and clk2x still
+(leakage only) is 14.4, 12.1, 12.7 and 17.6 uA at tt, ss_hot, ss_cold and ff_cold, and 639 to
+727 uA with clk2x running, all of it the clock generator's divider and input buffers. The LO
+starts 49.6 to 49.7 ns after en. The wake-up time is 0.22, 0.35, 0.40 and 0.18 us (limit
+1 us); over the last 50 ns of window starts of the 780 ns run the amplitude moves 0.0001,
+0.016, 0.051 and 0.0015 %. The slowest node is the RF node, which the switch bias resistors
+and the switches pull from vdd down to some 0.57 V behind the 25 pF input capacitor once the
+TIAs leave the rail (about 160 ns after en at ss_cold): it sets the figure at ss_cold, where
+the mixer's baseband amplitude is still 0.9 % low in the window starting at 425 ns (a
+design-time run that saved each stage's output), and it still moves 1.4, 5.9, 18.6 and
+0.2 mV from one IF cycle to the next at the end of the run. The C branch's DC-isolation node,
+which charges through some 0.46 Mohm, moves 8 to 14 mV a cycle while the amplitude holds.
+Two references were slow before: the TIA's common-mode reference (0.8 pF on its divider, which
+held the TIA outputs at the rail some 150 ns at ss_cold) and the summing TIA's (1 pF, still 8 to
+79 mV a cycle at 600 ns); they now have 0.17 and 0.2 pF and settle within 0.002 mV a cycle.
+The earlier 620 ns run printed only lower bounds (0.27 to 0.385 us, CI run of commit 586e594),
+and its 25 ps step let the settled amplitude wander 0.1 to 0.3 % (Design failures).
 
 ### Crossed corners
 
@@ -255,13 +260,17 @@ window. Windows on the large tones open 200 ns in and 140 ns after a change; ima
 open 360 ns in and 230 ns after a change (`tools/receiver.py`): a trimmed image of 50 uV needs
 the tone's onset, which halves every 20 ns at ss_hot, below a tenth of it. The clk2x source is a smooth
 tanh of a cosine with 32 ps edges, which sets no breakpoints, and the receiver decks run at
-reltol 2e-3. tpin, s11 and the wake-up bench, which read only large tones, step at 25 ps at
-most: 28,000 time points for 700 ns against 55,600 with the pulse source, for the same
-figures. rx and trim read images of a few hundred microvolts and step at a 33rd of a clk2x
-period (16.65 ps): at 25 ps the clock and LO edges fall between steps and leave 0.3 to 0.9 mV
-of numerical error near 5 MHz at the IF output with no tone applied, the size of the image
-itself (Design failures). The finer step costs 1.4 times the CPU time. The loops bench
-sweeps 10 points a decade.
+reltol 2e-3. tpin and s11, which read only large tones, step at 25 ps at most: 28,000 time
+points for 700 ns against 55,600 with the pulse source, for the same figures. rx, the trim
+and the wake-up bench run on a fixed time grid, a 32nd of a clk2x period (17.17 ps) with
+trtol 20 so that the truncation-error control does not cut it: every clock and LO edge then
+falls at the same place on the grid in every cycle and in all four LO phases, and the
+numerical error adds nothing near 5 MHz. A step that follows the edges left 0.3 to 0.9 mV of
+such error at 25 ps and still let the image wander at ff_cold at a 33rd of a period (Design
+failures; Design review rows T-1 and T-3). Against a 96th-period step the grid holds the TIA
+output to 0.5 % and a 3.7 mV image to 0.45 % and 1.6 degrees (rx's deck at ff_cold). It costs
+some 1.5 CPU-seconds per simulated nanosecond at tt, 1.7 at ff_cold. The loops bench sweeps
+10 points a decade.
 
 The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. The run of commit
 586e594 behind the Results tables used 651 CPU-minutes (user and system, from `times`) and

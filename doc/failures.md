@@ -259,9 +259,14 @@ Each entry is a design attempt that failed, its cause and its fix.
 ## wakeup: the IF output had not settled by the end of the run
 - Failed: in the CI run of commit 586e594 the wake-up bench printed only lower bounds (0.27 to 0.385 us): over the last 50 ns of window starts of its 620 ns run the IF amplitude still moved 0.47 to 6.2 %.
 - Cause: three things together, seen in design-time `signoff sim` runs that saved each stage's output. The TIA's common-mode reference (0.8 pF on its divider) came down from vdd in some 150 ns at ss_cold, and the CMFB held the TIA outputs at the rail until it had; the summing TIA's reference (1 pF) still moved 8 to 79 mV a cycle at the end. At ss_cold the TIAs leave the rail only at about 160 ns (the bias is up at 80 ns), and the RF node then comes down from vdd behind the 25 pF input capacitor: the mixer's baseband amplitude is 0.9 % low at the window starting at 425 ns and 0.15 % at 500 ns. And the 25 ps step's numerical error (see the entry on the time grid) made the amplitude wander 0.1 to 0.3 % from window to window after settling, so even a settled run could fail the end check.
-- Fix: the two references' capacitors are 0.17 and 0.2 pF (9 and 10 um MIM squares) (the loops bench at ss_cold reads the same margins to 0.5 degree), the bench runs on the fixed time grid of rx, and it runs for 780 ns instead of 620. The RF node's settling is left as it is; it sets the figure at ss_cold.
+- Fix: the two references' capacitors are 0.17 and 0.2 pF, 9 and 10 um MIM squares (the loops bench at ss_cold reads the same margins to 0.5 degree), the bench runs on the fixed time grid of rx, and it runs for 780 ns instead of 620. The RF node's settling is left as it is; it sets the figure at ss_cold.
 
 ## simulation: a step that follows the edges wanders at ff_cold
 - Failed: in the CI run of commit 586e594 both ff_cold trim jobs stopped on run B's drift check (213 and 141 uV against 42 and 33 uV), with the 16.65 ps step of the entry above.
 - Cause: numerical. With a 33rd of a clk2x period and the default trtol the truncation-error control still cuts some steps at ff_cold's sharper edges (2,455 of 25,596 points rejected in 400 ns), so the grid differs from one LO cycle to the next and between the four LO phases, whose quarter-period offset is 16.5 steps. Design-time runs of rx's deck at ff_cold (`signoff sim`, image tone only, no mismatch, 400 to 460 ns) show it: the TIA output moved 2.5 % and the image 10 degrees between tolerance settings (abstol 1e-9, vntol 1e-5, trtol 20, none of which lowered the Newton iterations a point), and Q/I read 0.984 at -90.6 degrees where the circuit is symmetric.
 - Fix: a fixed grid. The step is a 32nd of a clk2x period (17.17 ps, a quarter LO period is 16 steps) and trtol 20 keeps the error control from cutting it (2 points rejected in 460 ns). Q/I then reads 0.9999 at -89.98 degrees, windows 25 ns apart agree to 1 uV, and against a 96th of a period (5.7 ps, also uncut) the TIA output is 0.5 % high and the 3.7 mV image 0.45 % high and 1.6 degrees off; a 48th and a 64th lie within 0.3 % and 0.6 degrees of it. A 24th still cut 113 steps and a 16th cut most of them. rx, the trim and the wake-up bench run on the grid; at ff_cold it costs 24 % less CPU time than the 33rd (runs side by side), and at tt about the same as the CI runs of the 33rd. The trim at ff_cold then gave 48.7 and 52.2 dB after trim (codes 79 to 104 in gain, -12 to 17 in phase) and 45.4 and 47.8 dB at tt (design-time runs on the cells with the wake-up entry's capacitors).
+
+## s11: the reflection's window moved at ff_cold
+- Failed: in the CI run of commit 1ac16e3 s11 at ff_cold, 902 MHz stopped on its drift check: the reflection moved 0.023 against the window 25 ns earlier (a tenth of the reflection is allowed). The same bench had read -13.1, -12.4 and -12.5 dB at 902, 915 and 928 MHz in the run of commit 586e594, and the other corners moved by 0.1 to 0.3 dB between the two runs, though neither change touched the mixer or the TIA's input.
+- Cause: the 25 ps step's numerical error, as in rx (see the entries on the time grid); the TIA's smaller reference capacitor only moved the steps.
+- Fix: s11 runs on the same fixed time grid. Design-time runs then read -12.07, -12.27 and -12.02 dB at ff_cold and -10.54, -10.51 and -10.44 dB at ss_hot; each run costs some 1.5 times its CPU time at 25 ps.
