@@ -186,7 +186,7 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        figures), and loop sweeps at 10 points a decade. Half-cycle windows were tried and
        dropped (Design failures). rx, trim and the wake-up bench run on a fixed grid of a 32nd
        of a clk2x period (T-1, T-3), because the 25 ps step left 0.3 to 0.9 mV of numerical
-       error near 5 MHz, the size of the image. The budget is not met: 552 CPU-minutes in the run of commit 67c39b3; the
+       error near 5 MHz, the size of the image. The budget is not met: 516 CPU-minutes in the run of commit 1ac16e3; the
        README gives the CPU time per bench and the gap.
      - ``.ci/run`` prints its CPU total against the budget; ``tools/cpu.py`` per bench
    * - T-1

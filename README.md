@@ -33,32 +33,35 @@ production trim sets the gain and phase codes from what a tester sees at the tes
 ## Results
 
 All figures are from the **schematic** (no layout is extracted yet). The tables come from
-one whole run of `.ci/run` on a clean clone of commit 586e594 with an empty HOME, made on
-2026-12-21 (SIGNOFF OPEN: every failing item stands in `signoff/pending`; tests 51 passed),
+one whole run of `.ci/run` on a clean clone of commit 1ac16e3 with an empty HOME, made on
+2026-12-21 (tests 51 passed; SIGNOFF FAIL on s11 alone, whose ff_cold 902 MHz window moved
+0.023 on the 25 ps step; every other failing item stands in `signoff/pending`),
 written out by `python3 -m tools.results build/signoff/cuemix/spec` and its `--trim` option.
-The commits after 586e594 change only documents, the pending reasons and `doc/plots/rx_tt.png`.
+The s11 row is from the whole CI run of commit c28796a, which puts s11 on the fixed time grid
+and changes nothing else in the circuits or benches; its 12 s11 jobs had ended, and its
+wake-up jobs had not, when this was written.
 Each corner's column is the worst value over its samples and its `at` points; a dash is a row
 that the run did not measure (not built yet, or no value, as listed in `signoff/pending`).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit | status in the run |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | >= 18 | 23.79 | 22.81 | 23.63 | 24.35 | dB | met on the schematic |
-| image_rejection | >= 36 | - | - | - | - |  | not measured |
-| image_rejection_untrimmed | printed (stretch) | - | - | - | - |  | not measured (stretch) |
-| s11 | <= -8 | -12.02 | -10.36 | -11.38 | -12.37 | dB | met on the schematic |
+| conversion_gain | >= 18 | 23.79 | 22.81 | 23.62 | 24.37 | dB | met on the schematic |
+| image_rejection | >= 36 | 45.36 | 44.67 | 44.08 | 48.66 | dB | met on the schematic |
+| image_rejection_untrimmed | printed (stretch) | 27.24 | 20.1 | 21.76 | 22.75 | dB | measured on the schematic (stretch) |
+| s11 | <= -8 | -12.5 | -10.44 | -11.56 | -12.02 | dB | met on the schematic (run of c28796a) |
 | oob_iip3 | >= 8 | - | - | - | - |  | not measured |
 | power | <= 20 | 16.87 | - | - | - | mW | met on the schematic |
-| test_pin | >= -1, <= 1 | -0.02641 | -0.04289 | -0.04413 | -0.01656 | dB | met on the schematic |
+| test_pin | >= -1, <= 1 | -0.02645 | -0.04336 | -0.04425 | -0.01195 | dB | met on the schematic |
 | model_agreement | >= -1, <= 1 | - | - | - | - |  | not measured |
-| noise_figure | <= 9 (stretch) | 33.35 | 32.87 | 32.4 | 33.76 | dB | missed on the schematic (stretch) |
+| noise_figure | <= 9 (stretch) | 34.03 | 33.65 | 33.22 | 34.3 | dB | missed on the schematic (stretch) |
 | blocker_desense | >= 0 (stretch) | - | - | - | - |  | not measured (stretch) |
-| function_tt | >= 36 | 43.78 | - | - | - | dB | met on the schematic |
-| function | >= 10 | 43.78 | 23.2 | 26.24 | 21.97 | dB | met on the schematic |
+| function_tt | >= 36 | 44.36 | - | - | - | dB | met on the schematic |
+| function | >= 10 | 44.36 | 23.16 | 26.23 | 22.89 | dB | met on the schematic |
 | tia_phase_margin | >= 45 | 76.81 | 80.54 | 88.95 | 72.68 | deg | met on the schematic |
-| tia_cm_phase_margin | >= 45 | 70.23 | 72.15 | 74.09 | 68.33 | deg | met on the schematic |
+| tia_cm_phase_margin | >= 45 | 70.28 | 72.13 | 74.11 | 68.48 | deg | met on the schematic |
 | sum_phase_margin | >= 45 | 92.02 | 93.74 | 95.13 | 90.69 | deg | met on the schematic |
-| sum_cm_phase_margin | >= 45 | 65.1 | 63.52 | 64.88 | 66.87 | deg | met on the schematic |
-| tbuf_phase_margin | >= 45 | 77.83 | 81.26 | 80.95 | 73.94 | deg | met on the schematic |
+| sum_cm_phase_margin | >= 45 | 65.5 | 64.35 | 65.32 | 66.56 | deg | met on the schematic |
+| tbuf_phase_margin | >= 45 | 77.87 | 81.31 | 80.97 | 73.97 | deg | met on the schematic |
 | startup | <= 1 | 0.04083 | 0.05141 | 0.0519 | 0.02966 | us | met on the schematic |
 | logic_bench | <= 0 | - | - | - | - |  | not measured |
 | logic_reset | <= 0 | - | - | - | - |  | not measured |
@@ -72,7 +75,7 @@ that the run did not measure (not built yet, or no value, as listed in `signoff/
 | lo_spacing | <= 0.5 | 0.02537 | 0.09992 | 0.08574 | 0.01403 | deg | met on the schematic |
 | lo_runt | <= 0.3 | 0.001957 | 0.00634 | 0.001588 | 0.002611 | V | met on the schematic |
 | lo_edge | <= 60 | 41.23 | 47.62 | 44.54 | 35 | ps | met on the schematic |
-| quadrature | >= 88, <= 92 | 90.17 | 90.09 | 90.03 | 89.45 | deg | met on the schematic |
+| quadrature | >= 88, <= 92 | 90 | 90.06 | 90.03 | 89.98 | deg | met on the schematic |
 | tia_input_impedance | >= 195.5, <= 264.5 | 230.5 | 260 | 247.5 | 199.9 | ohm | met on the schematic |
 | tia_input_phase | >= -15, <= 15 | -4.943 | -6.754 | -7.031 | -3.609 | deg | met on the schematic |
 | tia_gain | >= 18, <= 23 | 20.01 | 19.99 | 20.01 | 19.79 | dB | met on the schematic |
@@ -87,7 +90,7 @@ that the run did not measure (not built yet, or no value, as listed in `signoff/
 | headroom_sumtia | >= 50 | 139.8 | 159.3 | 107.7 | 113.9 | mV | met on the schematic |
 | headroom_tbuf | >= 50 | 463 | 425.9 | 257.6 | 479 | mV | met on the schematic |
 | vm_cm_phase_margin | >= 45 | 79.34 | 79.17 | 78.7 | 79.05 | deg | met on the schematic |
-| wake_time | <= 1 | - | - | - | - |  | not measured |
+| wake_time | <= 1 | 0.22 | 0.35 | 0.4 | 0.18 | us | met on the schematic |
 | headroom_tia_hot_low_supply | >= 50 | - | - | - | 172.1 | mV | met on the schematic |
 | headroom_vm_hot_low_supply | >= 50 | - | - | - | 76.2 | mV | met on the schematic |
 | headroom_sumtia_hot_low_supply | >= 50 | - | - | - | 131.6 | mV | met on the schematic |
@@ -96,20 +99,22 @@ that the run did not measure (not built yet, or no value, as listed in `signoff/
 | off_current | <= 50 | 14.38 | 12.06 | 12.74 | 17.59 | uA | met on the schematic |
 
 The trim's jobs in the same run (image rejection after trim, with the sign-off's two mismatch
-samples). Six of the eight meet 36 dB, from 43.0 to 55.2 dB. Both ff_cold jobs stopped on the
-drift check: run B's image window at 360 ns moved 213 and 141 uV against 25 ns earlier,
-against tolerances of 42 and 33 uV (a tenth of trimmed images of 0.42 and 0.33 mV).
+samples). All eight meet 36 dB, from 44.1 dB (ss_cold, sample 1) to 55.0 dB (ss_hot, sample 2),
+so every job also clears the 40 dB that the design aimed at. The gain codes span 18 to 104 of 0
+to 127, and the phase code keeps at least 46 steps of room at every corner. In the previous CI
+run (commit 586e594) both ff_cold jobs had stopped on the drift check; the fixed time grid
+mended that (Design review row T-3).
 
 | corner, sample | ir_db | ir_untrimmed_db | gain_db | gcode | pcode | pcode_room | c_over_r | offset_match_mv |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold, 1 | - | - | - | - | - | - | - | - |
-| ff_cold, 2 | - | - | - | - | - | - | - | - |
-| ss_cold, 1 | 42.9636 | 27.2291 | 23.7987 | 43 | -16 | 48 | 1.08633 | 2.52313e-11 |
-| ss_cold, 2 | 48.0678 | 21.8447 | 23.2803 | 26 | 9 | 54 | 1.17353 | 3.84777e-10 |
-| ss_hot, 1 | 45.0193 | 23.7126 | 22.7784 | 33 | -15 | 49 | 1.13699 | 3.99493e-10 |
-| ss_hot, 2 | 55.2421 | 19.9554 | 22.2944 | 17 | 8 | 55 | 1.22223 | 5.38266e-10 |
-| tt, 1 | 46.1972 | 40.8723 | 24.3411 | 62 | -12 | 52 | 1.0058 | 2.63269e-10 |
-| tt, 2 | 50.843 | 26.5567 | 23.822 | 42 | 13 | 50 | 1.09412 | 5.68661e-10 |
+| ff_cold, 1 | 48.663 | 22.753 | 25.5721 | 104 | -12 | 52 | 0.86363 | 5.00217e-10 |
+| ff_cold, 2 | 52.1862 | 30.4226 | 25.0654 | 79 | 17 | 46 | 0.943263 | 4.99999e-11 |
+| ss_cold, 1 | 44.0786 | 27.2662 | 23.8043 | 43 | -13 | 51 | 1.08713 | 2.36239e-10 |
+| ss_cold, 2 | 49.2152 | 21.7588 | 23.292 | 26 | 10 | 53 | 1.17533 | 3.01256e-10 |
+| ss_hot, 1 | 44.6687 | 23.8268 | 22.7915 | 33 | -16 | 48 | 1.13494 | 2.33969e-10 |
+| ss_hot, 2 | 54.9583 | 20.0993 | 22.3213 | 18 | 7 | 56 | 1.21843 | 2.68748e-10 |
+| tt, 1 | 45.3601 | 40.3496 | 24.3452 | 63 | -13 | 51 | 1.00369 | 8.66261e-10 |
+| tt, 2 | 47.8261 | 27.2368 | 23.8478 | 43 | 10 | 53 | 1.08704 | 5.03691e-10 |
 
 The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) takes the TIA's
 loop to -4.9 degrees of phase margin at ff_cold and to 13.4 degrees at best over the corners
@@ -163,17 +168,15 @@ trimmed wanted scaled back by the gain code, with its R and C parts equal by des
 Q-only is read first because the C branch's bias node settles with its mode from the
 operating point, and the change to I-only leaves only the R branch to be read.
 
-The trim meets 36 dB in six of its eight jobs in the CI run of commit 586e594: 46.2 and
-50.8 dB at tt, 45.0 and 55.2 dB at ss_hot, 43.0 and 48.1 dB at ss_cold (schematic; the
-table above). Both ff_cold jobs stop on the drift check of run B's image window, so
-image_rejection stays in `signoff/pending`. At ff_cold the image window's phasor wanders
-from one window to the one 25 ns later: in the trim's sample 1 the drift falls to 0.2 uV at
-320 ns and rises to 213 uV at 360 ns, and in rx at ff_cold (hand-set codes, a 4.2 mV image)
-it runs between 18 and 143 uV over windows from 200 to 360 ns. It is mostly numerical, the
-floor that a 25 ps step left at tt, at the fast corner's sharper edges: a design-time run of
-rx's deck at ff_cold with an 11 ps step (a 50th of a clk2x period) reads the image 10 % lower
-(3.72 against 4.10 to 4.16 mV) and its windows move 3 to 38 uV. ff_cold needs a finer step. The previous CI run (commit 67c39b3) gave 29.5 to 40.4 dB
-where it gave a figure.
+The trim meets 36 dB in all eight jobs in the CI run behind the Results (schematic; the
+table above): 45.4 and 47.8 dB at tt, 44.7 and 55.0 dB at ss_hot, 44.1 and 49.2 dB at
+ss_cold, 48.7 and 52.2 dB at ff_cold. In the CI run of commit 586e594 both ff_cold jobs had
+stopped on the drift check of run B's image window: the window's phasor wandered by up to
+213 uV from one window to the one 25 ns later. That was numerical: the step then followed
+the edges, and at ff_cold's sharper edges the grid differed between LO cycles and between
+the four LO phases. On the fixed time grid (CPU time, below) windows 25 ns apart agree to
+about 1 uV. The CI run of commit 67c39b3, before the vector modulator change below, gave 29.5
+to 40.4 dB where it gave a figure.
 
 What changed is the vector modulator. The trim trusts the code law, and before, the gain
 code moved the image inside the receiver 0.68 times the law between codes 52 and 56 and 3.7
@@ -204,7 +207,7 @@ cycle, stepped every 5 ns) stays within 1 % of its value at the end of the run. 
 run's last 50 ns of windows still differ by more than 0.2 %, the end does not count as
 settled and the bench prints the time only as a lower bound (`wake_at_least_us`).
 
-In the CI run of commit RUNID (Results) the supply current with en low and clk2x still
+In the CI run of commit 1ac16e3 (Results) the supply current with en low and clk2x still
 (leakage only) is 14.4, 12.1, 12.7 and 17.6 uA at tt, ss_hot, ss_cold and ff_cold, and 639 to
 727 uA with clk2x running, all of it the clock generator's divider and input buffers. The LO
 starts 49.6 to 49.7 ns after en. The wake-up time is 0.22, 0.35, 0.40 and 0.18 us (limit
@@ -231,7 +234,9 @@ benches op, blk_tia_zin, blk_sum_cr, blk_vm_law and blk_clkgen_pulses with their
 does not run it. The "missed first" column comes from `signoff sim` runs of those benches,
 one bench and corner at a time, on earlier circuits; the "now" column from one whole run of
 that configuration on the circuits of commit 586e594 (schematic; SIGNOFF FAIL on the three
-rows below, 16 of 19 items passed).
+rows below, 16 of 19 items passed). It was not run again after the two reference capacitors
+of the wake-up fix changed: they sit on common-mode reference nodes, which these DC and
+balanced AC benches do not move.
 
 | crossing | supply, temperature | what missed first | now |
 |---|---|---|---|
@@ -254,32 +259,33 @@ reads 1.21 % (limit 1 %) at sf, -40 C, resistors high, and the phase law 0.246 d
 
 ### CPU time
 
-The receiver benches start settled, so each run simulates only what it reads: about 46 ns
-until ctrl releases lo_en, the settling after the LO starts, and one IF cycle (200 ns) a
-window. Windows on the large tones open 200 ns in and 140 ns after a change; image windows
-open 360 ns in and 230 ns after a change (`tools/receiver.py`): a trimmed image of 50 uV needs
-the tone's onset, which halves every 20 ns at ss_hot, below a tenth of it. The clk2x source is a smooth
+The receiver benches start settled, so each run simulates only what it reads: about 46 ns until
+ctrl releases lo_en, the settling after the LO starts, and one IF cycle (200 ns) a window.
+Windows on the large tones open 200 ns in and 140 ns after a change; image windows open 360 ns
+in and 230 ns after a change (`tools/receiver.py`): a trimmed image of 50 uV needs the tone's
+onset, which halves every 20 ns at ss_hot, below a tenth of it. The clk2x source is a smooth
 tanh of a cosine with 32 ps edges, which sets no breakpoints, and the receiver decks run at
-reltol 2e-3. tpin and s11, which read only large tones, step at 25 ps at most: 28,000 time
-points for 700 ns against 55,600 with the pulse source, for the same figures. rx, the trim
-and the wake-up bench run on a fixed time grid, a 32nd of a clk2x period (17.17 ps) with
-trtol 20 so that the truncation-error control does not cut it: every clock and LO edge then
-falls at the same place on the grid in every cycle and in all four LO phases, and the
-numerical error adds nothing near 5 MHz. A step that follows the edges left 0.3 to 0.9 mV of
-such error at 25 ps and still let the image wander at ff_cold at a 33rd of a period (Design
-failures; Design review rows T-1 and T-3). Against a 96th-period step the grid holds the TIA
-output to 0.5 % and a 3.7 mV image to 0.45 % and 1.6 degrees (rx's deck at ff_cold). It costs
-some 1.5 CPU-seconds per simulated nanosecond at tt, 1.7 at ff_cold. The loops bench sweeps
-10 points a decade.
+reltol 2e-3. tpin, which reads only large tones, steps at 25 ps at most: 28,000 time points for
+700 ns against 55,600 with the pulse source, for the same figures. rx, the trim, s11 and the
+wake-up bench run on a fixed time grid, a 32nd of a clk2x period (17.17 ps) with trtol 20 so
+that the truncation-error control does not cut it: every clock and LO edge then falls at the
+same place on the grid in every cycle and in all four LO phases, and the numerical error adds
+nothing near 5 MHz. A step that follows the edges left 0.3 to 0.9 mV of such error at 25 ps and
+still let the image wander at ff_cold at a 33rd of a period, and at 25 ps s11 scattered by 0.1
+to 1.3 dB between runs (Design failures; Design review rows T-1 and T-3). Against a 96th-period
+step the grid holds the TIA output to 0.5 % and a 3.7 mV image to 0.45 % and 1.6 degrees (rx's
+deck at ff_cold). It costs some 1.5 CPU-seconds per simulated nanosecond at tt, 1.7 at ff_cold.
+The loops bench sweeps 10 points a decade.
 
-The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. The run of commit
-586e594 behind the Results tables used 651 CPU-minutes (user and system, from `times`) and
-6,088 s of wall time on this 8-core machine, part of it shared with two one-core design-time
-runs. By ngspice's own analysis times (`python3 -m tools.cpu`) the trim took 366 minutes for
-its 16 runs, rx 100, the wake-up bench 76, tpin 45, s11 42, and the loop, block and other
-benches about 12. The trim alone is twice the budget; the later image windows (360 ns) added
-80 ns to every rx run and every trim's run B. On a 2-core machine CI would take some 5.4 hours.
-`.ci/run` prints the figure it measures and the gap.
+The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. The run of commit 1ac16e3
+behind the Results tables used 516 CPU-minutes (user and system, from `times`) and 4,352 s of
+wall time on this 8-core machine. By ngspice's own analysis times (`python3 -m tools.cpu`) the
+trim took 296 minutes for its 16 runs, rx 88, the wake-up bench 61, tpin 29, s11 24 for its 12
+runs at 25 ps, and the loop, block and other benches about 6. The gap is 336 CPU-minutes: the
+trim alone is 1.6 times the budget. s11 on the fixed grid (commit c28796a) costs some 1.5 times
+its 25 ps figure, about 12 minutes more. The run of commit 586e594 had used 651 CPU-minutes
+(6,088 s of wall time, shared with two one-core design-time runs). On a 2-core machine this CI
+would take some 4.3 hours. `.ci/run` prints the figure it measures and the gap.
 
 ## Set-up and use
 
