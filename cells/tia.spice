@@ -164,6 +164,6 @@ xrbot vref vrb vss sky130_fd_pr__res_high_po_0p35 l=83
 xrsw vrb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.17 pF: with 0.8 pF the reference took some 150 ns to come down from vdd at ss_cold after en,
 * and the CMFB held the outputs at the rail until it did. 0.17 pF still holds it against the
-* reference pair's gate charge (about 45 fF).
+* reference pair's gate charge (an estimated 45 fF, not simulated apart).
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 .ends tia
