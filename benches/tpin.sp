@@ -28,7 +28,10 @@ ctpn tpn 0 10p
 .option klu reltol=2e-3
 .save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-.tran 25p {tstop}
+* Fixed time grid of a 32nd of a clk2x period, as in rx.sp: the quadrature read here needs the four
+* LO phases to fall alike on the grid.
+.option trtol=20
+.tran {1/(2*lo)/32} {tstop}
 .control
 run
 let out = v(ifp) - v(ifn)
