@@ -1,21 +1,46 @@
-trim: one run of the production trim; starts settled from the operating point with en high, ctrl and the divider in reset
-* tools/trim.py prepends the corner's header, the cells, the top level and the .param line of each run.
+trim: the production trim in one session, Q-only and I-only at mid codes, then normal mode at the chosen codes, image then wanted; starts settled from the operating point with en high, ctrl and the divider in reset
+* tools/trim.py prepends the corner's header, the cells, the top level and the schedule's .param line,
+* stops the run before t_codes and sets vgword and vpword to the chosen codes.
 .include clk2x.spice
-.include codes.spice
 .include ../top/start_state.spice
 
-* supply and control pins
+* supply and enable
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vmode0 mode0 0 pwl(0 {vdd*mode0_a} {t_change} {vdd*mode0_a} {t_change+0.1n} {vdd*mode0_b})
-vmode1 mode1 0 pwl(0 {vdd*mode1_a} {t_change} {vdd*mode1_a} {t_change+0.1n} {vdd*mode1_b})
 
-* antenna: first tone until tswitch, then the second, -40 dBm available
+* Pins move with raised-cosine edges: a smooth source sets no breakpoint, which would shift the
+* fixed grid's phase against the clock.
+.param tpin=2n
+.func rise(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
+.func bit(word, weight) {floor(word/weight) - 2*floor(word/(2*weight))}
+
+* mode pins: Q-only, I-only from t_ionly, normal from t_codes
+bmode1 mode1 0 v = {vdd}*(1 - rise((time - t_ionly)/tpin))
+bmode0 mode0 0 v = {vdd}*(rise((time - t_ionly)/tpin) - rise((time - t_codes)/tpin))
+
+* code pins: mid codes, then the words on vgword and vpword from t_codes
+vgmid gmid 0 {gmid}
+vgword gword 0 {gmid}
+vpmid pmid 0 {pmid}
+vpword pword 0 {pmid}
+xg g6 g5 g4 g3 g2 g1 g0 gmid gword 0 codepins high={vdd} tchange={t_codes}
+xp p6 p5 p4 p3 p2 p1 p0 pmid pword 0 codepins high={vdd} tchange={t_codes}
+
+.subckt codepins b6 b5 b4 b3 b2 b1 b0 before after vss high=1.8 tchange=1
+b6 b6 vss v = high*(bit(v(before), 64) + (bit(v(after), 64) - bit(v(before), 64))*rise((time - tchange)/tpin))
+b5 b5 vss v = high*(bit(v(before), 32) + (bit(v(after), 32) - bit(v(before), 32))*rise((time - tchange)/tpin))
+b4 b4 vss v = high*(bit(v(before), 16) + (bit(v(after), 16) - bit(v(before), 16))*rise((time - tchange)/tpin))
+b3 b3 vss v = high*(bit(v(before), 8) + (bit(v(after), 8) - bit(v(before), 8))*rise((time - tchange)/tpin))
+b2 b2 vss v = high*(bit(v(before), 4) + (bit(v(after), 4) - bit(v(before), 4))*rise((time - tchange)/tpin))
+b1 b1 vss v = high*(bit(v(before), 2) + (bit(v(after), 2) - bit(v(before), 2))*rise((time - tchange)/tpin))
+b0 b0 vss v = high*(bit(v(before), 1) + (bit(v(after), 1) - bit(v(before), 1))*rise((time - tchange)/tpin))
+.ends codepins
+
+* antenna: image tone until t_wanted, then the wanted, -40 dBm available
 * raised-cosine onset after the LO starts and cross-fade, as in rx.sp
 .param ton=60n tramp=60n
-.func rise(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
-brf emf 0 v = 2*va*rise((time-ton)/tramp)*((1 - rise((time-tswitch)/tramp))*sin(2*pi*f_first*time)
-+ + rise((time-tswitch)/tramp)*sin(2*pi*f_second*time))
+brf emf 0 v = 2*va*rise((time-ton)/tramp)*((1 - rise((time-t_wanted)/tramp))*sin(2*pi*(lo-5e6)*time)
++ + rise((time-t_wanted)/tramp)*sin(2*pi*(lo+5e6)*time))
 rsrc emf pad 50
 cpad pad 0 0.2p
 
@@ -33,15 +58,4 @@ ctpn tpn 0 10p
 * Fixed time grid of a 32nd of a clk2x period, as in rx.sp and for the reasons given there.
 .option trtol=20
 .tran {1/(2*lo)/32} {t_stop}
-.control
-run
-let out = v(ifp) - v(ifn)
-let idiff = v(xtop.ip) - v(xtop.in)
-let qdiff = v(xtop.qp) - v(xtop.qn)
-let iref = @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-let lo0 = v(xtop.xmix.x0.gate)
-let pins = v(tpp) - v(tpn)
-wrdata trim.dat out idiff qdiff iref lo0 pins
-rusage all
-.endc
 .end

@@ -89,3 +89,19 @@ def test_untrimmed_figure_from_the_parts():
     g = gain_of(MID_GCODE) * 1.1
     gcode = (g - 0.75) * 254
     assert untrimmed(0.03, -0.0297, 0.06, gcode) == pytest.approx(20 * math.log10(200 * (1 + 1 / 1.1) / 2), abs=1e-9)
+
+
+def test_pin_words_are_twos_complement():
+    from tools.trim import word
+    assert [word(code) for code in (0, 5, 63, -1, -64)] == [0, 5, 63, 127, 64]
+
+
+def test_schedule_keeps_each_window_after_its_change():
+    from tools import receiver as rx
+    from tools.trim import CODE_GAP, schedule
+    windows, times = schedule()
+    assert windows["q_only"][0] + rx.WINDOW <= times["t_ionly"] < windows["i_only"][0]
+    assert windows["i_only"][0] + rx.WINDOW + CODE_GAP == pytest.approx(times["t_codes"])
+    assert times["t_codes"] < windows["image"][0]
+    assert sum(rx.settling_span(windows["image"])) <= times["t_wanted"] < windows["wanted"][0]
+    assert windows["wanted"][0] + rx.WINDOW < times["t_stop"]

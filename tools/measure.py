@@ -164,3 +164,36 @@ def settle_time(t, v, final, tolerance, event):
     if late.size == 0:
         return 0.0
     return max(0.0, float(t[late[-1] + 1]) - event)
+
+
+# a settling phasor read in windows a fixed step apart: the step's ratio that counts as one
+# real decaying mode, and how far the estimates from two triples may part
+RATIO_RANGE = (0.3, 0.7)
+RATIO_ANGLE_DEG = 10.0
+ESTIMATE_SPREAD = 0.1
+
+
+def aitken(values):
+    """Limit of a phasor that settles geometrically, from four readings a fixed step apart.
+
+    The first three give Aitken's estimate and the last three a second one. The differences
+    must fit one ratio that is real (within RATIO_ANGLE_DEG) and inside RATIO_RANGE, and the
+    two estimates must agree to ESTIMATE_SPREAD of the result; otherwise the readings are not
+    one decaying mode and no estimate is given.
+    """
+    x = np.asarray(values, dtype=complex)
+    if x.shape != (4,) or not np.all(np.isfinite(x)):
+        raise MeasureError("extrapolation needs four finite readings")
+    steps = np.diff(x)
+    if not np.all(np.abs(steps) > 0):
+        raise MeasureError("two readings are equal: nothing to extrapolate")
+    ratio = np.vdot(steps[:-1], steps[1:]) / np.vdot(steps[:-1], steps[:-1])
+    angle = abs(math.degrees(np.angle(ratio)))
+    if angle > RATIO_ANGLE_DEG or not RATIO_RANGE[0] <= abs(ratio) <= RATIO_RANGE[1]:
+        raise MeasureError(f"the readings do not settle as one mode: ratio {abs(ratio):.3f} at {angle:.1f} degrees")
+    first = x[2] - steps[1] ** 2 / (steps[1] - steps[0])
+    second = x[3] - steps[2] ** 2 / (steps[2] - steps[1])
+    if not abs(first - second) <= ESTIMATE_SPREAD * abs(second):
+        raise MeasureError(f"the two estimates differ by {abs(first - second):.3g}, more than "
+                           f"{ESTIMATE_SPREAD:.0%} of {abs(second):.3g}")
+    return complex(second)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.measure import MeasureError, db, read_columns, tone
+from tools.measure import MeasureError, aitken, db, read_columns, tone
 
 IF = 5e6
 # Every window is one IF cycle, whose DFT rejects the IF's harmonics. Settled starts: lo_en rises
@@ -121,6 +121,31 @@ def read(t, cols, window, nodes):
             raise RunCheckError(f"{node}: the window at {start * 1e9:.0f} ns moved {moved * 1e6:.2f} uV against "
                                 f"{EARLIER * 1e9:.0f} ns earlier, more than {tolerance * 1e6:.2f} uV")
     return now
+
+
+# An image window that opens while the tone change still decays is read four times, STEP apart.
+# Where the last three readings agree to SETTLED_SHARE of the tone and the grid's numerical
+# floor, the last stands as read; otherwise Aitken's estimate stands, if the readings show
+# one decaying mode.
+STEP = 20e-9
+SETTLED_SHARE = 0.02
+NUMERICAL_FLOOR = 1e-6
+
+
+def read_settling(t, cols, window, node):
+    """The phasor of node that a window at start settles to, and how it was found."""
+    start, length = window
+    values = [phasor(t, cols[node], (start + k * STEP, length)) for k in range(4)]
+    last = values[-1]
+    if max(abs(b - a) for a, b in zip(values[1:], values[2:])) <= SETTLED_SHARE * abs(last) + NUMERICAL_FLOOR:
+        return last, "read"
+    return aitken(values), "extrapolated"
+
+
+def settling_span(window):
+    """The span that read_settling reads, as one window for the run checks."""
+    start, length = window
+    return start, length + 3 * STEP
 
 
 def require(value, floor, name):

@@ -9,7 +9,6 @@ before the LO starts show.
 """
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,18 +16,16 @@ import numpy as np
 
 from tools import receiver as rx
 from tools.measure import MeasureError, db
+from tools.ngsession import Session
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches/trim.sp"
 TOP = ROOT / "top/cuemix.spice"
-NAMES = ["out", "idiff", "qdiff", "iref", "lo0", "pins"]
 
 LO = 910e6
 VA = 3.1623e-3
 MID_GCODE = 64
 MID_PCODE = 0
-# the same mismatch draw shows as equal TIA offsets before the LO starts
-OFFSET_MATCH = 0.2e-3
 
 
 def gain_of(gcode):
@@ -76,39 +73,38 @@ def deck(params):
     # includes are named from the deck's folder
     body = [f".include {(TEMPLATE.parent / line.split()[1]).resolve()}" if line.startswith(".include ") else line
             for line in lines[1:]]
-    settings = " ".join(f"{k}={v}" for k, v in params.items())
+    settings = " ".join(f"{k}={v:.12g}" for k, v in params.items())
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {TOP}",
                       f".param {settings}"] + body) + "\n"
 
 
-def simulate(name, params, workdir):
-    folder = workdir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "run.sp").write_text(deck(params))
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if code != 0:
-        raise MeasureError(f"ngspice failed in {folder}, exit {code}")
-    rx.check_log(folder / "run.log")
-    t, cols = rx.load(folder / "trim.dat", NAMES)
-    return t, cols, rx.cpu_seconds(folder / "run.log")
+def word(code):
+    """The pin word of a code: gcode as it is, pcode in two's complement."""
+    return code + 128 if code < 0 else code
 
 
-# Run A reads Q-only first: the C branch's bias settles with its mode from the operating point,
-# and the change to I-only leaves the R branch, which has no slow node, to be read. Run B reads
-# the image and then the wanted.
-SPLIT = rx.windows("tone", "tone")
-CONFIRM = rx.windows("image", "tone")
+# The session's windows, each one IF cycle. Q-only comes first because the C branch's bias node
+# settles with its mode from the operating point, and the change to I-only leaves the R branch,
+# which has no slow node, to be read. Q_ONLY_START puts run A's Q-only reading within 0.1 % of
+# its settled value at every corner. The trimmed image is read four times from IMAGE_SETTLE after
+# the codes change (rx.read_settling).
+Q_ONLY_START = 260e-9
+I_ONLY_SETTLE = 140e-9
+IMAGE_SETTLE = 150e-9
+# the stop before the codes change, and the codes' edge after it
+CODE_GAP = 1e-9
 
 
-def run_params(placed, gcode, pcode, **changes):
-    first, _ = placed
-    params = dict(lo=LO, va=VA, gcode=gcode, pcode=pcode, f_first=LO - rx.IF, f_second=LO - rx.IF,
-                  tswitch=1.0, mode0_a=0, mode1_a=0, mode0_b=0, mode1_b=0,
-                  t_change=first[0] + first[1], t_stop=rx.stop_time(placed))
-    params.update(changes)
-    return params
+def schedule():
+    q_only = (Q_ONLY_START, rx.WINDOW)
+    t_ionly = q_only[0] + rx.WINDOW
+    i_only = (t_ionly + I_ONLY_SETTLE, rx.WINDOW)
+    t_codes = i_only[0] + rx.WINDOW + CODE_GAP
+    image = (t_codes + IMAGE_SETTLE, rx.WINDOW)
+    t_wanted = sum(rx.settling_span(image))
+    wanted = (t_wanted + rx.SETTLE, rx.WINDOW)
+    times = dict(t_ionly=t_ionly, t_codes=t_codes, t_wanted=t_wanted, t_stop=rx.stop_time([wanted]))
+    return {"q_only": q_only, "i_only": i_only, "image": image, "wanted": wanted}, times
 
 
 def untrimmed(i_only, q_only, wanted, gcode):
@@ -118,48 +114,84 @@ def untrimmed(i_only, q_only, wanted, gcode):
     return db(wanted_mid / (i_only + q_only))
 
 
-def analysis():
-    workdir = rx.run_dir()
-    supply = rx.vdd()
+def prepare(workdir, params):
+    folder = workdir / "session"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "run.sp").write_text(deck(params))
+    return folder
 
-    # run A: the image's I and Q parts at the test pins
-    split = run_params(SPLIT, MID_GCODE, MID_PCODE, mode1_a=1, mode0_b=1)
-    t, cols, cpu_a = simulate("run_a", split, workdir)
-    rx.check_run(t, cols, LO, supply, SPLIT)
-    offsets_a = rx.tia_offsets(t, cols)
-    parts = [rx.read(t, cols, window, ["pins", "idiff", "qdiff"]) for window in SPLIT]
+
+def columns(session):
+    """The bench's signals as the run has them so far."""
+    node = session.vector
+    t = node("time")
+    cols = {"out": node("ifp") - node("ifn"), "pins": node("tpp") - node("tpn"),
+            "idiff": node("xtop.ip") - node("xtop.in"), "qdiff": node("xtop.qp") - node("xtop.qn"),
+            "iref": node("@m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]"), "lo0": node("xtop.xmix.x0.gate")}
+    if any(len(v) != len(t) for v in cols.values()):
+        raise MeasureError("the session's vectors differ in length")
+    return t, cols
+
+
+def split(t, cols, windows):
+    """Run A: the image's Q and I parts at the test pins, at mid codes."""
+    parts = [rx.read(t, cols, windows[name], ["pins", "idiff", "qdiff"]) for name in ("q_only", "i_only")]
     rx.check_tia_levels(rx.tia_phasors(parts[0]), rx.tia_phasors(parts[1]), "I-only window")
     q_only = rx.require(parts[0]["pins"], 1e-4, "Q-only tone")
     i_only = rx.require(parts[1]["pins"], 1e-4, "I-only tone")
+    return i_only, q_only
 
-    gain, phase = solve_codes(i_only, q_only)
-    gcode, pcode = codes_for(gain, phase)
 
-    # run B: image then wanted at the IF output, at the chosen codes
-    (image_window, wanted_window) = CONFIRM
-    confirm = run_params(CONFIRM, gcode, pcode, tswitch=image_window[0] + image_window[1], f_second=LO + rx.IF)
-    t, cols, cpu_b = simulate("run_b", confirm, workdir)
-    rx.check_run(t, cols, LO, supply, CONFIRM)
-    offsets_b = rx.tia_offsets(t, cols)
-    moved = max(abs(a - b) for a, b in zip(offsets_a, offsets_b))
-    if moved > OFFSET_MATCH:
-        raise rx.RunCheckError(f"the TIA offsets differ by {moved * 1e3:.3f} mV between the runs: not one mismatch draw")
-    found = [rx.read(t, cols, window, ["out", "idiff", "qdiff"]) for window in CONFIRM]
-    rx.check_tia_levels(rx.tia_phasors(found[1]), rx.tia_phasors(found[0]), "trimmed image window")
-    image = rx.require(found[0]["out"], 1e-9, "trimmed image tone")
-    wanted = rx.require(found[1]["out"], 1e-4, "wanted tone")
+def analysis():
+    workdir = rx.run_dir().resolve()
+    supply = rx.vdd()
+    windows, times = schedule()
+    params = dict(lo=LO, va=VA, gmid=MID_GCODE, pmid=word(MID_PCODE), **times)
+    folder = prepare(workdir, params)
+    session = Session(folder, folder / "run.log")
+    session.source("run.sp")
 
-    return {
-        "ir_db": db(wanted / image),
-        "ir_untrimmed_db": untrimmed(i_only, q_only, wanted, gcode),
+    # run A, up to the end of the I-only window
+    session.run_until(times["t_codes"] - CODE_GAP)
+    i_only, q_only = split(*columns(session), windows)
+    gcode, pcode = codes_for(*solve_codes(i_only, q_only))
+
+    # run B: the chosen codes in normal mode, the image and then the wanted
+    session.command(f"alter vgword dc={word(gcode)}")
+    session.command(f"alter vpword dc={word(pcode)}")
+    session.finish()
+    session.command("rusage all")
+    session.close()
+    rx.check_log(folder / "run.log")
+    t, cols = columns(session)
+    rx.check_run(t, cols, LO, supply, [windows["q_only"], windows["i_only"], rx.settling_span(windows["image"]),
+                                       windows["wanted"]])
+    found = rx.read(t, cols, windows["wanted"], ["out", "idiff", "qdiff"])
+    wanted = rx.require(found["out"], 1e-4, "wanted tone")
+    figures = {
         "gain_db": db(wanted / VA),
         "gcode": gcode,
         "pcode": pcode,
         "pcode_room": 64 - abs(pcode) if pcode < 0 else 63 - pcode,
         "c_over_r": abs(q_only) / (gain_of(MID_GCODE) * abs(i_only)),
-        "offset_match_mv": moved * 1e3,
-        "cpu_s": cpu_a + cpu_b,
+        "cpu_s": rx.cpu_seconds(folder / "run.log"),
     }
+
+    # a failed image window drops only the image figures
+    try:
+        tias = rx.read(t, cols, (windows["image"][0] + 3 * rx.STEP, rx.WINDOW), ["idiff", "qdiff"])
+        rx.check_tia_levels(rx.tia_phasors(found), rx.tia_phasors(tias), "trimmed image window")
+        image, how = rx.read_settling(t, cols, windows["image"], "out")
+        image = rx.require(image, 1e-9, "trimmed image tone")
+    except (rx.RunCheckError, MeasureError) as err:
+        print(f"run check failed: image window: {err}", file=sys.stderr)
+        print(f"run check failed: image window: {err}")
+        return figures
+    figures["ir_db"] = db(wanted / image)
+    figures["ir_untrimmed_db"] = untrimmed(i_only, q_only, wanted, gcode)
+    figures["image_extrapolated"] = int(how == "extrapolated")
+    return figures
 
 
 if __name__ == "__main__":
