@@ -6,8 +6,10 @@ xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias
-xib ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA in, gm/ID 11
-xbn bp ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The mirror's nfets are long and wide (8 x 1.4 um) because their mismatch sets every current in
+* the TIA.
+xib ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA in, gm/ID 11
+xbn bp ib vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output stage
 xbp bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ gm/ID 8; the output-stage loads are built from this 5.6 um unit
 xiboff ib enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbpoff bp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,14 +19,14 @@ cbp bp vss 10f
 * The reference is the cascoded tail at 1/14 scale, so it sees the tail's own V_DS and the ratio
 * holds with the tail only 0.1 V out of triode at ss_cold. The tails and their reference all use
 * 6.4 um fingers at L 1.
-xbn2 btail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2.03 l=0.35 ad=0.589 as=0.589 pd=4.64 ps=4.64 $ 1.5 % over the unit, which centres zin between its corner limits
+xbn2 btail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=8.12 l=1.4 ad=2.355 as=2.355 pd=16.82 ps=16.82 $ 1.5 % over the unit, which centres zin between its corner limits
 xbt amid btail vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=10 ad=9.28 as=11.14 pd=66.9 ps=80.28
 xbtc btail vcas amid amid sky130_fd_pr__pfet_01v8 w=64 l=1 nf=10 ad=9.28 as=11.14 pd=66.9 ps=80.28
 xbtoff btail en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cbt btail vss 20f
 
 * cascode gate
-xbn3 vcas ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbn3 vcas ib vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbcs csrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbcd vcas vcas csrc csrc sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10x the cascodes' current density, tail V_DS 0.2 V at ss_cold
 xbcoff vcas enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -101,28 +103,105 @@ vlp_n drvn outn 0
 ilp_n vss outn 0
 
 * input resistors
-* Seven short 0p35 units in parallel, 218 ohm. Their head resistance has a negative temperature
-* coefficient, which gives the smallest corner spread (0.88 to 1.12) and keeps the input
-* impedance inside 230 ohm +-15 %.
-xrsp0 inp sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsp1 inp sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsp2 inp sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsp3 inp sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsp4 inp sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsp5 inp sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsp6 inp sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsn0 inn sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsn1 inn sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsn2 inn sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsn3 inn sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsn4 inn sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsn5 inn sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
-xrsn6 inn sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+* Two groups in series, each of fourteen short 0p35 units in parallel, 219 ohm. About half of a
+* short unit is head resistance, which has no temperature coefficient in the kit's models and
+* moves less with the resistor corner, so the input impedance spreads least over the corners
+* (0.88 to 1.12) and stays inside 230 ohm +-15 %. Each unit is its own device so that their
+* mismatch averages (copies made with m share one draw).
+xrsp0_0 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575 $ 1.54 kohm a unit
+xrsp0_1 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_2 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_3 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_4 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_5 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_6 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_7 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_8 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_9 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_10 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_11 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_12 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp0_13 inp rsp1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_0 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_1 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_2 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_3 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_4 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_5 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_6 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_7 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_8 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_9 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_10 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_11 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_12 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsp1_13 rsp1 sump vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_0 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_1 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_2 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_3 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_4 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_5 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_6 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_7 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_8 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_9 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_10 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_11 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_12 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn0_13 inn rsn1 vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_0 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_1 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_2 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_3 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_4 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_5 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_6 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_7 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_8 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_9 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_10 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_11 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_12 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
+xrsn1_13 rsn1 sumn vss sky130_fd_pr__res_high_po_0p35 l=0.575
 
 * feedback
-xrfp sump outp vss sky130_fd_pr__res_high_po_0p35 l=0.5 $ 1.46 kohm
+* R_F is four groups in series, each of four units in parallel, 1.46 kohm. The units are short
+* 0p35 units like the input resistors, so the gain holds over the corners, and sixteen of them
+* cut R_F's mismatch to a quarter.
+xrfp0_0 sump rfp1 vss sky130_fd_pr__res_high_po_0p35 l=0.5 $ 1.46 kohm a unit
+xrfp0_1 sump rfp1 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp0_2 sump rfp1 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp0_3 sump rfp1 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp1_0 rfp1 rfp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp1_1 rfp1 rfp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp1_2 rfp1 rfp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp1_3 rfp1 rfp2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp2_0 rfp2 rfp3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp2_1 rfp2 rfp3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp2_2 rfp2 rfp3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp2_3 rfp2 rfp3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp3_0 rfp3 outp vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp3_1 rfp3 outp vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp3_2 rfp3 outp vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfp3_3 rfp3 outp vss sky130_fd_pr__res_high_po_0p35 l=0.5
 xcfp sump outp sky130_fd_pr__cap_mim_m3_1 w=72.7 l=72.7 $ 10.9 pF, pole at 10 MHz
-xrfn sumn outn vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn0_0 sumn rfn1 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn0_1 sumn rfn1 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn0_2 sumn rfn1 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn0_3 sumn rfn1 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn1_0 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn1_1 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn1_2 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn1_3 rfn1 rfn2 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn2_0 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn2_1 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn2_2 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn2_3 rfn2 rfn3 vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn3_0 rfn3 outn vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn3_1 rfn3 outn vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn3_2 rfn3 outn vss sky130_fd_pr__res_high_po_0p35 l=0.5
+xrfn3_3 rfn3 outn vss sky130_fd_pr__res_high_po_0p35 l=0.5
 xcfn sumn outn sky130_fd_pr__cap_mim_m3_1 w=72.7 l=72.7
 csump sump vss 10f
 csumn sumn vss 10f
