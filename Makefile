@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cuemix.toml
 CORNER ?= tt
 
-.PHONY: all deps tables test rx bench signoff crossed clean
+.PHONY: all deps tables test rx bench signoff crossed tia-spread clean
 
 all: tables test
 
@@ -34,6 +34,10 @@ signoff: deps
 # the block benches at the crossed corners, outside CI
 crossed: deps
 	signoff run benches/crossed.toml
+
+# one TIA's gain and input impedance over 30 mismatch samples at tt, outside CI
+tia-spread: deps
+	signoff run benches/tia_spread.toml --only spec -v -j 2
 
 clean:
 	rm -rf build
