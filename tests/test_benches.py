@@ -29,7 +29,7 @@ def seconds(value):
 
 def test_rx_changes_tone_after_the_image_window_and_runs_past_the_wanted():
     params = deck_params("rx.sp")
-    start, length = post_rx.IMAGE
+    start, length = rx.settling_span(post_rx.IMAGE)
     assert seconds(params["tswitch"]) == pytest.approx(start + length)
     assert seconds(params["tstop"]) == pytest.approx(rx.stop_time((post_rx.IMAGE, post_rx.WANTED)))
     assert post_rx.WANTED[0] - seconds(params["tswitch"]) == pytest.approx(rx.SETTLE)

@@ -38,8 +38,8 @@ def test_aitken_refuses_a_sequence_that_does_not_converge():
 
 
 def test_aitken_refuses_two_modes_whose_estimates_part():
-    # a slow mode under a fast one: each triple fits a ratio in range, the two estimates differ
-    values = [LIMIT + 400e-6 * 0.3 ** k + 150e-6 * 0.95 ** k for k in range(4)]
+    # a slower mode under a fast one: the ratio fits, the two triples' estimates differ
+    values = [LIMIT + 300e-6 * 0.3 ** k + 200e-6 * 0.8 ** k for k in range(4)]
     with pytest.raises(MeasureError):
         aitken(values)
 
@@ -50,21 +50,38 @@ def test_aitken_refuses_garbled_input(values):
         aitken(values)
 
 
-def image_signal(t, tail, tau=28.85e-9, start=100e-9):
-    """A settled 5 MHz image with a decaying 5 MHz tail from start on."""
+def image_signal(t, offset, tau=17.5e-9, start=100e-9):
+    """A settled 5 MHz image under an offset that decays from start on."""
     envelope = np.where(t >= start, np.exp(-(t - start) / tau), 1.0)
-    return np.real(LIMIT * np.exp(2j * np.pi * rx.IF * t)) + np.real(tail * envelope * np.exp(2j * np.pi * rx.IF * t))
+    return np.real(LIMIT * np.exp(2j * np.pi * rx.IF * t)) + offset * envelope
 
 
-def test_read_settling_extrapolates_a_decaying_window():
+def test_read_settling_extrapolates_a_decaying_offset():
     t = np.arange(0, 700e-9, 17e-12)
-    cols = {"out": image_signal(t, 300e-6)}
+    cols = {"out": image_signal(t, 0.1)}
     value, how = rx.read_settling(t, cols, (150e-9, rx.WINDOW), "out")
     assert how == "extrapolated"
-    assert abs(value - LIMIT) < 0.02 * abs(LIMIT)
-    # the last reading alone is some 50 % off
-    last = rx.phasor(t, cols["out"], (210e-9, rx.WINDOW))
-    assert abs(last - LIMIT) > 0.2 * abs(LIMIT)
+    assert abs(value - LIMIT) < 1e-3 * abs(LIMIT)
+    # the last reading alone is far off
+    last = rx.phasor(t, cols["out"], (150e-9 + 3 * rx.STEP, rx.WINDOW))
+    assert abs(last - LIMIT) > 0.1 * abs(LIMIT)
+
+
+def test_read_settling_refuses_a_settling_tone_the_offset_turn_does_not_fit():
+    t = np.arange(0, 700e-9, 17e-12)
+    tail = 2e-3 * np.where(t >= 100e-9, np.exp(-(t - 100e-9) / 17.5e-9), 1.0) * np.cos(2 * np.pi * rx.IF * t)
+    cols = {"out": image_signal(t, 0.0) + tail}
+    with pytest.raises(MeasureError):
+        rx.read_settling(t, cols, (120e-9, rx.WINDOW), "out")
+
+
+@pytest.mark.parametrize("turn", [1.0, cmath.exp(-1j * 0.6)])
+def test_aitken_takes_back_the_mode_turn(turn):
+    values = [LIMIT + 400e-6 * (0.5 * turn) ** k for k in range(4)]
+    assert abs(aitken(values, turn) - LIMIT) < 1e-12
+    if turn != 1.0:
+        with pytest.raises(MeasureError):
+            aitken(values)
 
 
 def test_read_settling_reads_a_settled_window_as_it_is():

@@ -55,3 +55,4 @@ def test_check_log_fails_on_a_transient_operating_point(tmp_path):
     rx.check_log(log)
     with pytest.raises(rx.RunCheckError):
         rx.check_log(tmp_path / "absent.log")
+

@@ -167,19 +167,20 @@ def settle_time(t, v, final, tolerance, event):
 
 
 # a settling phasor read in windows a fixed step apart: the step's ratio that counts as one
-# real decaying mode, and how far the estimates from two triples may part
+# decaying mode, and how far the estimates from two triples may part
 RATIO_RANGE = (0.3, 0.7)
 RATIO_ANGLE_DEG = 10.0
 ESTIMATE_SPREAD = 0.1
 
 
-def aitken(values):
+def aitken(values, turn=1.0):
     """Limit of a phasor that settles geometrically, from four readings a fixed step apart.
 
     The first three give Aitken's estimate and the last three a second one. The differences
-    must fit one ratio that is real (within RATIO_ANGLE_DEG) and inside RATIO_RANGE, and the
-    two estimates must agree to ESTIMATE_SPREAD of the result; otherwise the readings are not
-    one decaying mode and no estimate is given.
+    must fit one ratio which, taken back by turn (the rotation that the mode's own frequency
+    gives each step), is real within RATIO_ANGLE_DEG and inside RATIO_RANGE, and the two
+    estimates must agree to ESTIMATE_SPREAD of the result; otherwise the readings are not one
+    decaying mode and no estimate is given.
     """
     x = np.asarray(values, dtype=complex)
     if x.shape != (4,) or not np.all(np.isfinite(x)):
@@ -187,7 +188,7 @@ def aitken(values):
     steps = np.diff(x)
     if not np.all(np.abs(steps) > 0):
         raise MeasureError("two readings are equal: nothing to extrapolate")
-    ratio = np.vdot(steps[:-1], steps[1:]) / np.vdot(steps[:-1], steps[:-1])
+    ratio = np.vdot(steps[:-1], steps[1:]) / np.vdot(steps[:-1], steps[:-1]) / turn
     angle = abs(math.degrees(np.angle(ratio)))
     if angle > RATIO_ANGLE_DEG or not RATIO_RANGE[0] <= abs(ratio) <= RATIO_RANGE[1]:
         raise MeasureError(f"the readings do not settle as one mode: ratio {abs(ratio):.3f} at {angle:.1f} degrees")

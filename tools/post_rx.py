@@ -9,7 +9,11 @@ LO = 910e6
 NAMES = ["out", "idiff", "qdiff", "iref", "isup", "lo0"]
 # The image is read first, from the settled start: a tone change kicks the C branch's
 # DC-isolation node, whose slow tail (0.5 mV of drift at tt) would swamp an image read after it.
-IMAGE, WANTED = rx.windows("image", "tone")
+# Its four readings start at 180 ns, where the estimate lies within 1.4 uV of a window at 558 ns
+# at tt; the tone changes when they end (tswitch in rx.sp).
+IMAGE = (180e-9, rx.WINDOW)
+TSWITCH = sum(rx.settling_span(IMAGE))
+WANTED = (TSWITCH + rx.SETTLE, rx.WINDOW)
 READ = ["out", "idiff", "qdiff"]
 
 
@@ -18,12 +22,13 @@ def analysis():
     rx.check_log(folder / "run.log")
     t, cols = rx.load(folder / "rx.dat", NAMES)
     supply = rx.vdd()
-    rx.check_run(t, cols, LO, supply, (IMAGE, WANTED))
-    first = rx.read(t, cols, IMAGE, READ)
+    rx.check_run(t, cols, LO, supply, (rx.settling_span(IMAGE), WANTED))
+    first = rx.read(t, cols, (IMAGE[0] + 3 * rx.STEP, rx.WINDOW), ["idiff", "qdiff"])
     second = rx.read(t, cols, WANTED, READ)
     wanted_tia = rx.tia_phasors(second)
     rx.check_tia_levels(wanted_tia, rx.tia_phasors(first), "image window")
-    image = rx.require(first["out"], 1e-9, "image tone")
+    image, how = rx.read_settling(t, cols, IMAGE, "out")
+    image = rx.require(image, 1e-9, "image tone")
     wanted = rx.require(second["out"], 1e-6, "wanted tone")
     start, length = WANTED
     i, q = wanted_tia
@@ -33,6 +38,7 @@ def analysis():
         "power_mw": supply * rx.window_mean(t, cols["isup"], start, start + length) * 1e3,
         "q_lead_deg": rx.wrap(rx.deg(q / i)),
         "tia_i_db": db(i / VA),
+        "image_extrapolated": int(how == "extrapolated"),
         "cpu_s": rx.cpu_seconds(folder / "run.log"),
     }
 

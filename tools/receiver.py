@@ -123,13 +123,16 @@ def read(t, cols, window, nodes):
     return now
 
 
-# An image window that opens while the tone change still decays is read four times, STEP apart.
+# An image window that opens while the last change still decays is read four times, STEP apart.
 # Where the last three readings agree to SETTLED_SHARE of the tone and the grid's numerical
 # floor, the last stands as read; otherwise Aitken's estimate stands, if the readings show
-# one decaying mode.
+# one decaying mode. What decays there is an offset at the IF output (a time constant near
+# 17 ns at tt), which the IF-cycle DFT turns by OFFSET_TURN each step: the mode's ratio is
+# judged after that turn is taken back.
 STEP = 20e-9
 SETTLED_SHARE = 0.02
 NUMERICAL_FLOOR = 1e-6
+OFFSET_TURN = complex(np.exp(-2j * np.pi * IF * STEP))
 
 
 def read_settling(t, cols, window, node):
@@ -139,7 +142,7 @@ def read_settling(t, cols, window, node):
     last = values[-1]
     if max(abs(b - a) for a, b in zip(values[1:], values[2:])) <= SETTLED_SHARE * abs(last) + NUMERICAL_FLOOR:
         return last, "read"
-    return aitken(values), "extrapolated"
+    return aitken(values, OFFSET_TURN), "extrapolated"
 
 
 def settling_span(window):
