@@ -1,4 +1,5 @@
 """op: headroom of every analog MOSFET at the operating point, V_DS - V_DSAT by cell."""
+import math
 import os
 import re
 import subprocess
@@ -18,6 +19,12 @@ NOT_SATURATED = re.compile(
     r"^x(en[pn]|s[npkr]|off[pn]|rsw|iboff|bpoff|foff[pn]|toff|kick[pn]|ibsw"
     r"|nvref|nvb|[pn]_[iq]en_b|[pn]nor\d|[pn]any|[pn]inv_\w+|[pn]buf_\w+|son_\w+|soff_\w+|sg[0-3]_\d|sp\d_\d|poff"
     r"|nen|pen|pref_on|nref_on|cmos_[np]|bcs|bsten)$", re.I)
+# Below threshold a device counts from this drain current up. The smallest bias branch carries
+# 0.45 uA or more, and the unlisted devices that are off (start-up, power-down) leak under 10 nA
+# even fast at 85 C.
+LEAK = 50e-9
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 
 
 def logical_lines(text):
@@ -78,7 +85,7 @@ def devices():
 def run(found, workdir):
     header = os.environ.get("SIGNOFF_HEADER")
     body = TEMPLATE.read_text().splitlines()
-    prints = [f"print @{name}[vds] @{name}[vdsat] @{name}[vgs] @{name}[vth]" for name, _, _ in found]
+    prints = [f"print @{name}[vds] @{name}[vdsat] @{name}[vgs] @{name}[vth] @{name}[id]" for name, _, _ in found]
     deck = [body[0], f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}", f".include {TOP}"]
     deck += [line for line in body[1:] if line.strip() not in (".endc", ".end")]
     deck += prints + ["rusage all", ".endc", ".end"]
@@ -91,28 +98,71 @@ def run(found, workdir):
     return (workdir / "op.log").read_text()
 
 
-def margins(found, log):
+def temperature():
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as err:
+        raise MeasureError(f"SIGNOFF_TEMP must give the temperature in C: {err}") from err
+    if not -273.15 < temp < 500:
+        raise MeasureError(f"SIGNOFF_TEMP {temp} is not a temperature in C")
+    return temp
+
+
+def weak_limit(temp):
+    """4 kT/q in volts at temp in C."""
+    return 4 * BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def printed(log):
     values = {}
     for name, value in re.findall(r"^(@\S+\[\w+\])\s*=\s*(\S+)", log, re.M):
-        values[name.lower()] = float(value)
+        try:
+            values[name.lower()] = float(value)
+        except ValueError as err:
+            raise MeasureError(f"ngspice printed {name} = {value}") from err
+        if not math.isfinite(values[name.lower()]):
+            raise MeasureError(f"ngspice printed {name} = {value}")
+    return values
+
+
+def margins(found, log, temp):
+    """Smallest headroom of each cell as (margin, device), and the smallest V_DS of a conducting
+    device below threshold as (V_DS, device), or None where there is none."""
+    values = printed(log)
+    limit = weak_limit(temp)
     worst = {}
+    weakest = None
     for name, cell, instance in found:
         try:
-            vds, vdsat, vgs, vth = (values[f"@{name}[{k}]".lower()] for k in ("vds", "vdsat", "vgs", "vth"))
+            vds, vdsat, vgs, vth, current = (values[f"@{name}[{k}]".lower()] for k in ("vds", "vdsat", "vgs", "vth", "id"))
         except KeyError as err:
             raise MeasureError(f"ngspice printed no {err} for {name}") from err
-        if NOT_SATURATED.match(instance) or abs(vgs) < abs(vth):
+        if NOT_SATURATED.match(instance):
             continue
-        margin = abs(vds) - abs(vdsat)
+
+        # ngspice prints a pfet's vgs and vth with the signs flipped, as for an nfet, so vgs < vth
+        # below threshold at either polarity, however far the gate is cut off
+        if vgs >= vth:
+            margin = abs(vds) - abs(vdsat)
+        elif abs(current) >= LEAK:
+            # Below threshold the current is flat once V_DS passes about 4 kT/q (within 2 %),
+            # so that stands in for V_DSAT and the device keeps the same margin as the rest.
+            margin = abs(vds) - limit
+            if weakest is None or abs(vds) < weakest[0]:
+                weakest = (abs(vds), name)
+        else:
+            continue
+
         if cell not in worst or margin < worst[cell][0]:
             worst[cell] = (margin, name)
-    return worst
+    return worst, weakest
 
 
 def analysis():
     workdir = rx.run_dir()
+    temp = temperature()
     found = devices()
-    worst = margins(found, run(found, workdir))
+    worst, weakest = margins(found, run(found, workdir), temp)
     figures = {}
     for cell in ANALOG:
         if cell not in worst:
@@ -120,6 +170,11 @@ def analysis():
         margin, name = worst[cell]
         print(f"{cell}: smallest V_DS - V_DSAT {margin * 1e3:.0f} mV at {name}", file=sys.stderr)
         figures[f"{cell}_margin_mv"] = margin * 1e3
+    if weakest:
+        vds, name = weakest
+        print(f"below threshold: smallest V_DS {vds * 1e3:.0f} mV at {name}, 4 kT/q {weak_limit(temp) * 1e3:.1f} mV",
+              file=sys.stderr)
+        figures["weak_vds_mv"] = vds * 1e3
     figures["cpu_s"] = rx.cpu_seconds(workdir / "op.log")
     return figures
 
