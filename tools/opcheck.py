@@ -1,4 +1,4 @@
-"""op: headroom of every analog MOSFET at the operating point, V_DS - V_DSAT by cell."""
+"""op: headroom of every analog MOSFET at the operating point, by cell."""
 import math
 import os
 import re
@@ -168,7 +168,7 @@ def analysis():
         if cell not in worst:
             raise MeasureError(f"no conducting analog device in {cell}")
         margin, name = worst[cell]
-        print(f"{cell}: smallest V_DS - V_DSAT {margin * 1e3:.0f} mV at {name}", file=sys.stderr)
+        print(f"{cell}: smallest headroom {margin * 1e3:.0f} mV at {name}", file=sys.stderr)
         figures[f"{cell}_margin_mv"] = margin * 1e3
     if weakest:
         vds, name = weakest
