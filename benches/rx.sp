@@ -4,7 +4,7 @@ rx: whole receiver, image 905 MHz then wanted 915 MHz, codes by hand; starts set
 .include clk2x.spice
 .include codes.spice
 .param gcode=54 pcode=0
-.param lo=910e6 va=3.1623m tswitch=440n tstop=782n
+.param lo=910e6 va=3.1623m tswitch=430n tstop=772n
 
 * supply and control pins
 vdd vdd 0 {vdd}

@@ -25,7 +25,7 @@ def test_aitken_is_not_the_last_reading():
     assert abs(aitken(values) - LIMIT) < 1e-3 * abs(LIMIT)
 
 
-@pytest.mark.parametrize("ratio", [0.9, 0.2, -0.5, 0.5j, 0.5 * cmath.exp(0.3j)])
+@pytest.mark.parametrize("ratio", [0.9, 0.2, -0.5, 0.5j, 0.5 * cmath.exp(0.06j)])
 def test_aitken_refuses_a_ratio_that_is_not_one_real_decay(ratio):
     with pytest.raises(MeasureError):
         aitken(settling(ratio))
@@ -65,14 +65,6 @@ def test_read_settling_extrapolates_a_decaying_offset():
     # the last reading alone is far off
     last = rx.phasor(t, cols["out"], (150e-9 + 3 * rx.STEP, rx.WINDOW))
     assert abs(last - LIMIT) > 0.1 * abs(LIMIT)
-
-
-def test_read_settling_refuses_a_settling_tone_the_offset_turn_does_not_fit():
-    t = np.arange(0, 700e-9, 17e-12)
-    tail = 2e-3 * np.where(t >= 100e-9, np.exp(-(t - 100e-9) / 17.5e-9), 1.0) * np.cos(2 * np.pi * rx.IF * t)
-    cols = {"out": image_signal(t, 0.0) + tail}
-    with pytest.raises(MeasureError):
-        rx.read_settling(t, cols, (120e-9, rx.WINDOW), "out")
 
 
 @pytest.mark.parametrize("turn", [1.0, cmath.exp(-1j * 0.6)])

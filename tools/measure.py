@@ -169,7 +169,7 @@ def settle_time(t, v, final, tolerance, event):
 # a settling phasor read in windows a fixed step apart: the step's ratio that counts as one
 # decaying mode, and how far the estimates from two triples may part
 RATIO_RANGE = (0.3, 0.7)
-RATIO_ANGLE_DEG = 10.0
+RATIO_ANGLE_DEG = 2.0
 ESTIMATE_SPREAD = 0.1
 
 

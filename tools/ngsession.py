@@ -54,9 +54,7 @@ class Session:
         for prefix in ("stdout ", "stderr "):
             if line.startswith(prefix):
                 line = line[len(prefix):]
-        # the library reports every time point's progress; the log keeps the rest
-        if not line.lstrip().startswith("Reference value"):
-            self.log.write(line + "\n")
+        self.log.write(line + "\n")
         return 0
 
     def _exit(self, status, _unload, _quit, _ident, _user):

@@ -126,10 +126,10 @@ def read(t, cols, window, nodes):
 # An image window that opens while the last change still decays is read four times, STEP apart.
 # Where the last three readings agree to SETTLED_SHARE of the tone and the grid's numerical
 # floor, the last stands as read; otherwise Aitken's estimate stands, if the readings show
-# one decaying mode. What decays there is an offset at the IF output (a time constant near
-# 17 ns at tt), which the IF-cycle DFT turns by OFFSET_TURN each step: the mode's ratio is
-# judged after that turn is taken back.
-STEP = 20e-9
+# one decaying mode. What decays there is an offset at the IF output (time constants of 15 to
+# 21 ns), which the IF-cycle DFT turns by OFFSET_TURN each step: the mode's ratio is judged
+# after that turn is taken back, and the receiver's lies within 0.05 degrees of it.
+STEP = 10e-9
 SETTLED_SHARE = 0.02
 NUMERICAL_FLOOR = 1e-6
 OFFSET_TURN = complex(np.exp(-2j * np.pi * IF * STEP))

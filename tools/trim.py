@@ -88,9 +88,9 @@ def word(code):
 # which has no slow node, to be read. Q_ONLY_START puts run A's Q-only reading within 0.1 % of
 # its settled value at every corner. The trimmed image is read four times from IMAGE_SETTLE after
 # the codes change (rx.read_settling).
-Q_ONLY_START = 260e-9
-I_ONLY_SETTLE = 140e-9
-IMAGE_SETTLE = 150e-9
+Q_ONLY_START = 270e-9
+I_ONLY_SETTLE = 160e-9
+IMAGE_SETTLE = 70e-9
 # the stop before the codes change, and the codes' edge after it
 CODE_GAP = 1e-9
 
@@ -117,7 +117,7 @@ def untrimmed(i_only, q_only, wanted, gcode):
 def prepare(workdir, params):
     folder = workdir / "session"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     (folder / "run.sp").write_text(deck(params))
     return folder
 
