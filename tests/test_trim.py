@@ -105,3 +105,43 @@ def test_schedule_keeps_each_window_after_its_change():
     assert times["t_codes"] < windows["image"][0]
     assert sum(rx.settling_span(windows["image"])) <= times["t_wanted"] < windows["wanted"][0]
     assert windows["wanted"][0] + rx.WINDOW < times["t_stop"]
+
+
+def session_signals(image_wander=0.0, wanted=0.05):
+    """IF output and TIA outputs over a trim session: an image of 100 uV until the tone change,
+    then the wanted; image_wander moves the image from window to window."""
+    import numpy as np
+    from tools import receiver as rx
+    from tools.trim import schedule
+    windows, times = schedule()
+    t = np.arange(0, times["t_stop"], 17e-12)
+    carrier = np.cos(2 * np.pi * rx.IF * t)
+    image = 100e-6 * (1 + image_wander * np.sin(2 * np.pi * 2.3e6 * t))
+    out = np.where(t < times["t_wanted"], image, wanted) * carrier
+    tia = 0.03 * carrier
+    return t, {"out": out, "idiff": tia, "qdiff": tia}, windows
+
+
+def test_confirm_gives_gain_and_image_rejection():
+    from tools.trim import VA, confirm
+    t, cols, windows = session_signals()
+    figures = confirm(t, cols, windows, 0.01 + 0j, -0.012j, 64)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.05 / VA), abs=0.01)
+    assert figures["ir_db"] == pytest.approx(20 * math.log10(0.05 / 100e-6), abs=0.05)
+    assert figures["image_extrapolated"] == 0
+
+
+def test_a_failed_image_window_keeps_the_gain():
+    from tools.trim import confirm
+    t, cols, windows = session_signals(image_wander=0.5)
+    figures = confirm(t, cols, windows, 0.01 + 0j, -0.012j, 64)
+    assert "gain_db" in figures
+    assert "ir_db" not in figures and "ir_untrimmed_db" not in figures
+
+
+def test_a_missing_wanted_voids_the_job():
+    from tools import receiver as rx
+    from tools.trim import confirm
+    t, cols, windows = session_signals(wanted=0.0)
+    with pytest.raises((MeasureError, rx.RunCheckError)):
+        confirm(t, cols, windows, 0.01 + 0j, -0.012j, 64)

@@ -1,11 +1,10 @@
 """Production trim of the image rejection, on what a tester sees.
 
-Run A holds the image tone at mid codes and reads the test pins in Q-only and then in I-only
-mode. The two phasors, the vector modulator's code law and the C/R ratio that they imply give
-the codes (solve_codes). Run B sets those codes and reads the IF output in normal mode, first
-the image and then the wanted, so the trimmed figure is measured on transistors. Both runs
-start settled from the same operating point and the same mismatch draw, which the TIA offsets
-before the LO starts show.
+One ngspice session holds the image tone. At mid codes it reads the test pins in Q-only and
+then in I-only mode (run A); the two phasors, the vector modulator's code law and the C/R
+ratio that they imply give the codes (solve_codes). The session stops there, the code pins are
+set, and it resumes in normal mode to read the IF output, the image and then the wanted (run
+B), so the trimmed figure is measured on transistors with the same mismatch draw.
 """
 import math
 import os
@@ -167,18 +166,18 @@ def analysis():
     t, cols = columns(session)
     rx.check_run(t, cols, LO, supply, [windows["q_only"], windows["i_only"], rx.settling_span(windows["image"]),
                                        windows["wanted"]])
+    figures = confirm(t, cols, windows, i_only, q_only, gcode)
+    figures.update(gcode=gcode, pcode=pcode, pcode_room=64 - abs(pcode) if pcode < 0 else 63 - pcode,
+                   c_over_r=abs(q_only) / (gain_of(MID_GCODE) * abs(i_only)), cpu_s=rx.cpu_seconds(folder / "run.log"))
+    return figures
+
+
+def confirm(t, cols, windows, i_only, q_only, gcode):
+    """Run B's figures. The wanted window must pass its checks; a failed image window drops
+    only the image figures, so the gain still stands."""
     found = rx.read(t, cols, windows["wanted"], ["out", "idiff", "qdiff"])
     wanted = rx.require(found["out"], 1e-4, "wanted tone")
-    figures = {
-        "gain_db": db(wanted / VA),
-        "gcode": gcode,
-        "pcode": pcode,
-        "pcode_room": 64 - abs(pcode) if pcode < 0 else 63 - pcode,
-        "c_over_r": abs(q_only) / (gain_of(MID_GCODE) * abs(i_only)),
-        "cpu_s": rx.cpu_seconds(folder / "run.log"),
-    }
-
-    # a failed image window drops only the image figures
+    figures = {"gain_db": db(wanted / VA)}
     try:
         tias = rx.read(t, cols, (windows["image"][0] + 3 * rx.STEP, rx.WINDOW), ["idiff", "qdiff"])
         rx.check_tia_levels(rx.tia_phasors(found), rx.tia_phasors(tias), "trimmed image window")

@@ -270,3 +270,18 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: in the CI run of commit 1ac16e3 s11 at ff_cold, 902 MHz stopped on its drift check: the reflection moved 0.023 against the window 25 ns earlier (a tenth of the reflection is allowed). The same bench had read -13.1, -12.4 and -12.5 dB at 902, 915 and 928 MHz in the run of commit 586e594, and the other corners moved by 0.1 to 0.3 dB between the two runs, though neither change touched the mixer or the TIA's input.
 - Cause: the 25 ps step's numerical error, as in rx (see the entries on the time grid); the TIA's smaller reference capacitor only moved the steps.
 - Fix: s11 runs on the same fixed time grid. Design-time runs then read -12.07, -12.27 and -12.02 dB at ff_cold and -10.54, -10.51 and -10.44 dB at ss_hot; each run costs some 1.5 times its CPU time at 25 ps.
+
+## trim: extrapolated image windows with 20 ns steps
+- Failed: four image readings 20 ns apart, with Aitken's estimate taken only where the step ratio is real and between 0.3 and 0.7, were refused at every start in a long design-time session of the trim (tt, ss_hot and ss_cold, sample 1, windows up to 460 ns after each change) and in a long rx run at tt. The ratio read 0.32 to 0.40 at 36 degrees everywhere, and 0.26 at tt once the codes had changed.
+- Cause: 36 degrees is the IF-cycle DFT's turn of a decaying offset over 20 ns, so what settles is an offset at the IF output (time constants of 15 to 21 ns), not the tone, and at tt it halves faster than the range allows.
+- Fix: the readings are 10 ns apart and the ratio is judged after that turn is taken back. It then reads 0.51 at tt, 0.63 at ss_hot and 0.61 at ss_cold, within 0.05 degrees of real, and the trimmed image read from 70 ns after the codes change lies within 0.5 to 0.6 % of a window 460 ns after it at all three corners.
+
+## tia: cascode gate trimmed the wrong way
+- Failed: narrowing the TIA's cascode bias device to 7.5 um, to lift the tail cascode's margin in blk_tia_zin at ss_cold (91 to 103 mV), lowered headroom_tia at every corner (ss_cold 109.5 to 100.9 mV).
+- Cause: the sign-off's op bench is set by the tail device, not the cascode.
+- Fix: the device went back to 8 um.
+
+## op: off pfets counted as conducting
+- Failed: the headroom check counted the vector modulator's off steering switches (vgs -0.93 V) and the TIA's start-up device as conducting. Their margins were large, so no figure moved.
+- Cause: ngspice prints a pfet's vgs and vth with the nfet's sign, and the check compared |vgs| with |vth|.
+- Fix: the check compares the signed values.
