@@ -14,11 +14,14 @@ vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 rclkp clkp_src clk2x_p 50
 rclkn clkn_src clk2x_n 50
 
+* en from the pin, out of reset at 0.5 ns
+ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
+
 * lo_en from a logic output, enabled early
 vlen len_src 0 pwl(0 0 1n 0 1.1n {vdd})
 rlen len_src lo_en 1k
 
-xclk clk2x_p clk2x_n lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd vss clkgen
+xclk clk2x_p clk2x_n en lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd vss clkgen
 xmix rf bb0 bb90 bb180 bb270 lo0_pre lo90_pre lo180_pre lo270_pre vdd vss mixcore
 
 * 300 um LO lines from clkgen to the mixer, as in the top level

@@ -1,6 +1,6 @@
-* clkgen into mixcore: switch-gate pulse widths, spacing, runts, edges, gating and power
+* clkgen into mixcore: switch-gate pulse widths, spacing, runts, edges, gating, power-down and power
 .param fclk=1.846g tedge=40p
-.param ton=4.3n toff=18.2n tstop=24n
+.param ton=4.3n toff=18.2n tstop=32n
 .csparam fclk={fclk} ton={ton} toff={toff} tstop={tstop} vsup={vdd}
 .option klu
 
@@ -15,11 +15,14 @@ vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 rclkp clkp_src clk2x_p 50
 rclkn clkn_src clk2x_n 50
 
+* en from the pin, out of reset at 1 ns; it falls 0.2 ns before lo_en, as ctrl clears lo_en
+ven en 0 pwl(0 0 1n 0 1.1n {vdd} {toff-0.2n} {vdd} {toff-0.1n} 0)
+
 * lo_en from a logic output
 vlen len_src 0 pwl(0 0 {ton} 0 {ton+100p} {vdd} {toff} {vdd} {toff+100p} 0)
 rlen len_src lo_en 1k
 
-xclk clk2x_p clk2x_n lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd vss clkgen
+xclk clk2x_p clk2x_n en lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd vss clkgen
 xmix rf bb0 bb90 bb180 bb270 lo0_pre lo90_pre lo180_pre lo270_pre vdd vss mixcore
 
 * 300 um LO lines from clkgen to the mixer, as in the top level
@@ -43,6 +46,7 @@ cbb270 bb270 0 10p
 cctl clk_ctl 0 22f
 
 .save v(xmix.x0.gate) v(xmix.x90.gate) v(xmix.x180.gate) v(xmix.x270.gate) v(clk_ctl) i(vdd)
+.save v(xclk.run) v(xclk.cp) v(xclk.cn) v(xclk.m) v(xclk.s) v(xclk.q3)
 .tran 10p {tstop}
 
 .control
@@ -157,10 +161,33 @@ if lprev - lzero > tlo
   let order = 0
 end
 
+* power-down: the reset acts after the last pulse, and leaves the clocks parked and the divider cleared
+let ta = toff - 0.2n
+meas tran trun when v(xclk.run)=$&hv fall=1 td=$&ta
+let resetns = (trun - ta)/1n
+let parked = 0
+let tb = tstop - 0.5n
+meas tran cpend max v(xclk.cp) from=$&tb to=$&tstop
+meas tran cnend max v(xclk.cn) from=$&tb to=$&tstop
+meas tran mend min v(xclk.m) from=$&tb to=$&tstop
+meas tran send max v(xclk.s) from=$&tb to=$&tstop
+meas tran qend max v(xclk.q3) from=$&tb to=$&tstop
+if cpend < lv
+  if cnend < lv
+    if mend > uv
+      if send < lv
+        if qend < lv
+          let parked = 1
+        end
+      end
+    end
+  end
+end
+
 * control clock and supply power
-meas tran c1 when v(clk_ctl)=$&hv rise=1 td=2n
-meas tran c3 when v(clk_ctl)=$&hv rise=3 td=2n
-let clkctl = (c3 - c1)/2/1n
+meas tran c1 when v(clk_ctl)=$&hv rise=1 td=1n
+meas tran c2 when v(clk_ctl)=$&hv rise=2 td=1n
+let clkctl = (c2 - c1)/1n
 let pa = t0
 let pb = t0 + nper*tlo
 meas tran iavg avg i(vdd) from=$&pa to=$&pb
@@ -189,6 +216,8 @@ echo "gated_v = $&gated"
 echo "first_width_pct = $&first"
 echo "last_width_pct = $&last"
 echo "gate_order_ok = $&order"
+echo "reset_ns = $&resetns"
+echo "parked_ok = $&parked"
 echo "clkctl_ns = $&clkctl"
 echo "power_mw = $&power"
 rusage all

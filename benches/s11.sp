@@ -21,7 +21,7 @@ cpad pad 0 0.2p
 * the receiver as far as the vector modulator, wires as in the top level
 xrfin pad rf 0 rfin
 xmix rf bb0 bb90 bb180 bb270 lo0_pre lo90_pre lo180_pre lo270_pre vdd 0 mixcore
-xclk clk2x_p clk2x_n lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd 0 clkgen
+xclk clk2x_p clk2x_n en lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd 0 clkgen
 cclkctl clk_ctl 0 20f
 xbias en ib_tia_i ib_tia_q ib_vm ib_sum ib_tbuf vdd 0 bias
 xtiai bb0 bb180 ip in ib_tia_i en vdd 0 tia

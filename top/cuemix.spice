@@ -6,7 +6,7 @@ xrfin rfin rf vss rfin
 xmix rf bb0 bb90 bb180 bb270 lo0_pre lo90_pre lo180_pre lo270_pre vdd vss mixcore
 
 * LO and control
-xclk clk2x_p clk2x_n lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd vss clkgen
+xclk clk2x_p clk2x_n en lo_en lo0_pre lo90_pre lo180_pre lo270_pre clk_ctl vdd vss clkgen
 xctrl clk_ctl en mode1 mode0 lo_en i_en q_en tbuf_en vdd vss ctrl
 xbias en ib_tia_i ib_tia_q ib_vm ib_sum ib_tbuf vdd vss bias
 
