@@ -38,13 +38,17 @@ ctpn tpn 0 10p
 .control
 * en-low operating point, no .ic
 * A floating node moves with gmin, so the point is solved again at 1e-15 and both are compared.
+* At -40 C that solve converges only by ngspice's transient continuation, which the log's
+* sections let tools/post_wakeup.py allow there alone.
 set filetype=ascii
 op
 write op_gmin.raw
+echo "wakeup: en-low point at gmin 1e-15"
 option gmin=1e-15
 op
 write op_low_gmin.raw
 option gmin=1e-12
+echo "wakeup: transient"
 
 * run length at each corner, from its measured settling
 * The supply and temperature tell the corners apart. Any other pair gets the longest run, and a run

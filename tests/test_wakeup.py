@@ -128,3 +128,34 @@ def test_wake_time_flags_an_unsettled_end_and_refuses_no_tone():
     assert not pw.wake_time(starts, amplitude)[1]
     with pytest.raises(MeasureError):
         pw.wake_time(starts, np.zeros_like(starts))
+
+
+def log_text(first="", low="", transient=""):
+    from tools.post_wakeup import LOW_GMIN_MARK, TRANSIENT_MARK
+    return f"Circuit: wakeup\n{first}\n{LOW_GMIN_MARK}\n{low}\n{TRANSIENT_MARK}\n{transient}\nTotal analysis time (seconds) = 9\n"
+
+
+def test_log_sections_plain_solves_pass():
+    from tools.post_wakeup import check_log_sections
+    assert check_log_sections(log_text()) == 0
+
+
+def test_log_sections_allow_continuation_only_at_low_gmin():
+    from tools import receiver as rx
+    from tools.post_wakeup import CONTINUATION, check_log_sections
+    both = "\n".join(CONTINUATION)
+    assert check_log_sections(log_text(low=both)) == 1
+    for case in (log_text(first=both), log_text(transient=both)):
+        with pytest.raises(rx.RunCheckError):
+            check_log_sections(case)
+
+
+def test_log_sections_refuse_a_failed_or_missing_section():
+    from tools import receiver as rx
+    from tools.post_wakeup import CONTINUATION, TRANSIENT_MARK, check_log_sections
+    with pytest.raises(rx.RunCheckError):
+        check_log_sections(log_text(low=CONTINUATION[0]))
+    with pytest.raises(rx.RunCheckError):
+        check_log_sections(log_text().replace(TRANSIENT_MARK, ""))
+    with pytest.raises(rx.RunCheckError):
+        check_log_sections("")

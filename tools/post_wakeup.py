@@ -159,6 +159,29 @@ def compare_points(first, second, nodes, vdd):
     return current, moved[worst]
 
 
+# the deck's echo lines that part its log: the en-low point, the low-gmin solve, the transient
+LOW_GMIN_MARK = "wakeup: en-low point at gmin 1e-15"
+TRANSIENT_MARK = "wakeup: transient"
+CONTINUATION = ("Transient op started", "Transient op finished successfully")
+
+
+def check_log_sections(text):
+    """The bench's own operating point and its transient must converge directly; the low-gmin
+    solve may converge by continuation, which the result says (1), but never fail."""
+    if text.count(LOW_GMIN_MARK) != 1 or text.count(TRANSIENT_MARK) != 1:
+        raise rx.RunCheckError("the log does not hold the bench's three sections")
+    first, rest = text.split(LOW_GMIN_MARK)
+    low_gmin, transient = rest.split(TRANSIENT_MARK)
+    for name, part in (("en-low operating point", first), ("transient", transient)):
+        if CONTINUATION[0] in part:
+            raise rx.RunCheckError(f"the {name} fell back to a transient one")
+    if CONTINUATION[0] not in low_gmin:
+        return 0
+    if CONTINUATION[1] not in low_gmin:
+        raise rx.RunCheckError("the low-gmin operating point did not converge")
+    return 1
+
+
 def off_state(folder):
     # the run's own copies of the cells come last, so they win over the kit's
     netlist = [Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS, folder / "cells.spice"]
@@ -176,8 +199,12 @@ def off_state(folder):
 
 def analysis():
     folder = rx.run_dir()
-    rx.check_log(folder / "run.log")
+    log = folder / "run.log"
+    if not log.exists():
+        raise rx.RunCheckError(f"{log}: no simulator log")
+    continued = check_log_sections(log.read_text(errors="replace"))
     figures = off_state(folder)
+    figures["off_gmin_continued"] = continued
     t, cols = rx.load(folder / "wakeup.dat", NAMES)
     static = rx.window_mean(t, cols["isup"], 1e-9, CLOCK_START - 0.5e-9)
     clocked = rx.window_mean(t, cols["isup"], CLOCK_START + 2e-9, CLOCK_START + 2e-9 + 8 / LO)
