@@ -31,7 +31,7 @@ bench: deps
 signoff: deps
 	signoff run $(CONFIG)
 
-# the block benches at the crossed corners, outside CI
+# the block benches and s11 at the crossed corners, outside CI
 crossed: deps
 	signoff run benches/crossed.toml
 

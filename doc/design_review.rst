@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 architecture and the locked limits and working concrete cases by hand. A second reading
 of the plan added R-1 and R-2. The first landing (the whole receiver on the schematic at
 four corners) was read again with its waveforms and short runs at corners outside the
-locked set, which gave L-1 to L-8. Work on the trim after that gave T-1 to T-3. Each row gives the failing case, how bad it is, what was
+locked set, which gave L-1 to L-8. Work on the trim after that gave T-1 to T-3. A reading of the
+corners landing with its own short runs gave M-1 to M-8, and a reading of the plan to close
+the corners gave P-1 to P-5. Each row gives the failing case, how bad it is, what was
 changed, and the bench or run that now covers it. "Open" in the last column means the
 covering run is not built yet; such items stand in ``signoff/pending``.
 
@@ -33,7 +35,7 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        image.
      - blocks function
      - The C branch takes Q' crossed, so the summing node gets I'/R - jwC Q'.
-     - ``rx`` at tt (function_tt) and its ``q_lead_deg`` check
+     - ``rx`` at tt (function_tt); ``tpin``'s ``q_lead_deg`` at every corner (quadrature)
    * - DR-3
      - A dominant-pole OTA makes R_F/(1+A) inductive at 5 MHz. Through the 4-path
        transform the port sees about 38 + j46 ohm and S11 is -4 to -6 dB.
@@ -227,3 +229,113 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        grid every cycle: Q/I 0.9999 at -89.98 degrees, windows 25 ns apart within 1 uV, and
        within 0.5 % and 1.6 degrees of a 96th-period step.
      - ``rx``, ``trim`` and ``wakeup`` at every corner; ``image_rejection``
+   * - M-1
+     - en low did not turn the clock generator off. With clk2x running its divider and
+       input buffers drew 639 to 727 uA, and with clk2x stopped the dynamic latches and the
+       divide-by-8 floated: from an operating point without the reset ``.ic`` the en-low
+       current read 32 uA at tt, 91 uA at ff_cold and 216 uA at tt with gmin 1e-15. The
+       off_current row passed only because the wake-up bench held the ``.ic`` state.
+     - product bug; a project row passed falsely
+     - en now reaches clkgen. Its first input stages are NAND gates with a delayed copy of en
+       (run), so every internal clock parks low, and run resets every dynamic node: the
+       divide-by-2 latches, the enable latches and the divide-by-8 toggles, to the states the
+       receiver benches start from. run falls 5 to 10 ns after en, so ctrl's lo_en and the
+       enable latches gate the LO first and the last pulses stay whole. The en-low current
+       is now leakage with clk2x stopped or running (12 to 18 uA, nearly all of it in the
+       vector modulator), where the clocked figure was 639 to 727 uA.
+     - ``wakeup`` at every corner: off_current and off_current_clocked from an operating
+       point without ``.ic``, solved at two gmin values
+   * - M-2
+     - Forty samples of ``blk_tia_zin`` at tt gave a TIA gain sigma of 0.27 dB, about 4.5 %
+       on Q/I, because R_F and the input resistors were a few short units whose end
+       resistance carries most of their mismatch. At the two C/R crossings (1.277 and
+       0.841) a few percent of parts would have missed 36 dB.
+     - yield on a binding row at supported conditions
+     - R_F and the input resistors are series-parallel arrays of the same short units (16
+       and 28 a side), each its own device, and the bias mirror is 16 times larger. Over 30
+       seeds at tt the gain sigma is 0.075 dB (0.293 dB before on the same seeds), so Q/I
+       spreads 1.23 %. The gain code's reach leaves 3.5 and 4.1 sigma of that at the two
+       crossings.
+     - ``make tia-spread`` (30 seeds at tt, recorded in the README); ``blk_tia_zin``,
+       ``loops`` and ``op`` at every corner
+   * - M-3
+     - CI used 516 CPU-minutes, three times its budget, because the fixed grid doubled the
+       cost of a simulated nanosecond.
+     - CI cannot land on a 2-core machine
+     - rx runs at tt alone, gain and function come from the trim, each trim job is one
+       ngspice session, image windows are extrapolated, tpin and the trim's windows are
+       placed by measured settling, and the wake-up bench runs only as long as its corner
+       needs. The README gives the budget bench by bench.
+     - ``.ci/run`` prints its CPU total; ``tools/cpu.py`` per bench
+   * - M-4
+     - The receiver decks resolve an LO edge with about three grid points.
+     - accuracy of every receiver figure
+     - The 32nd-period grid stays. S11 at ss_hot, 902 MHz reads -10.543 dB on it and
+       -10.509 dB on a 64th-period grid (1.5 times the CPU).
+     - the one s11 run recorded in the README
+   * - M-5
+     - The TIA's blocker rejection at 25 MHz is 6.2 to 8.1 dB against the plan's 9 dB.
+     - margin on the IIP3 row
+     - Carried into the model's third-order budget.
+     - Open: the model is not built yet
+   * - M-6
+     - The headroom check skipped every device below threshold, so a weak-inversion device
+       in triode passed.
+     - a check that could not fail for a class of devices
+     - Conducting devices below threshold (50 nA or more) are held to a V_DS of 4 kT/q
+       plus the row's 50 mV, at the corner's temperature. The sign of V_GS is now read as
+       ngspice prints it for pfets, which had counted off steering switches as conducting.
+       The smallest such V_DS is 395.6 mV (the test buffer's input pair, ff_cold at 85 C,
+       1.71 V), and only the test buffer's figure moved.
+     - ``op`` at every corner; ``tests/test_opcheck.py``
+   * - M-7
+     - S11 is set by reactance, so the RF node's capacitance and the crossings matter.
+     - margin at layout
+     - ``make crossed`` runs s11 at 902, 915 and 928 MHz at all 14 crossings: every one
+       meets -8 dB, the worst -10.27 dB at fs, 85 C, resistors high, 928 MHz.
+     - ``benches/crossed.toml``; s11 with the extracted mixer (open)
+   * - M-8
+     - The trim's run A read its Q-only window about 0.8 % short of its settled value, the
+       size of a trimmed image, and PWL pins shifted the fixed grid's phase.
+     - accuracy of the binding row's figure
+     - Run A's windows open where they are within 0.1 % of their settled phasors at ss_hot
+       and ss_cold (Q-only at 270 ns, I-only 160 ns after its change), and the mode and
+       code pins move on raised-cosine edges, which set no breakpoints.
+     - ``trim`` at every corner and sample
+   * - P-1
+     - A static reset of the divide-by-2 and enable latches alone leaves the divide-by-8
+       dynamic, so clk_ctl and ctrl's clock pins float with en low.
+     - power-down not real
+     - The divide-by-8 toggles are cleared by run as well, and with the clock parked low every
+       node of each flip-flop is set from its output. clk_ctl starts 1.2 to 1.6 ns after en.
+     - ``wakeup``'s en-low operating-point check at every corner
+   * - P-2
+     - Floating nodes do not stop an operating point from converging, so a single solve
+       cannot show that en low is a real off state.
+     - a project row could pass falsely
+     - The wake-up bench solves its en-low point without ``.ic`` at gmin 1e-12 and again at
+       1e-15, and fails unless the supply current agrees within 1 uA and each of the 103
+       gate-driving nodes of clkgen and ctrl within 10 mV, with none between 20 % and 80 % of
+       vdd. At -40 C the 1e-15 solve converges only by ngspice's transient continuation, which
+       the bench allows there alone and prints (``off_gmin_continued``).
+     - ``wakeup`` at every corner
+   * - P-3
+     - The CPU figure did not follow from the numbers: eight trim jobs of 1.4 us alone are
+       some 250 CPU-minutes.
+     - the CPU bar could not be met with the levers named
+     - The budget is built bench by bench from measured CPU-seconds per simulated
+       nanosecond and planned nanoseconds (README).
+     - ``.ci/run``'s CPU total
+   * - P-4
+     - Quadrature read from the trim's image phasors turns the Q TIA's own phase error the
+       other way, so a failing part can pass.
+     - a project row could pass falsely
+     - The quadrature row reads tpin, which drives the wanted tone at every corner without
+       mismatch, on the fixed grid.
+     - ``tpin`` at every corner
+   * - P-5
+     - With gain and function on the trim, a failed image check would void met gain rows.
+     - met rows fail for an unrelated cause
+     - The trim prints gain_db once the wanted window passes its own checks. A failed image
+       window drops only ir_db and ir_untrimmed_db, and a failed run A voids the job.
+     - ``trim`` at every corner and sample

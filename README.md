@@ -151,87 +151,143 @@ after the tone change.
 ### Image rejection after trim
 
 The trim bench (`tools/trim.py`) runs the production procedure on what a tester sees: the
-test pins, the RF source and the code and mode pins. With the image tone (905 MHz, -40 dBm
-available) applied at mid codes (gcode 64, pcode 0), run A reads the test pins over one IF
-cycle in Q-only mode and then in I-only mode, with phase referred to the RF source. The
-image in normal mode is I + (g/g0) Q + p X, where X is the I signal through the C branch.
+test pins, the RF source and the code and mode pins. One ngspice session, driven through
+its shared library (`tools/ngsession.py`), holds the image tone (905 MHz, -40 dBm available)
+from the settled start. At mid codes (gcode 64, pcode 0) it reads the test pins over one IF
+cycle in Q-only mode and then in I-only mode, with phase referred to the RF source (run A).
+The image in normal mode is I + (g/g0) Q + p X, where X is the I signal through the C branch.
 The C branch turns its current by -90 degrees against the R branch, so X = -j (C/R) I, and
 C/R is taken as |Q| / (g0 |I|). That estimate carries the I and Q paths' gain mismatch,
 which moves only the small phase term; a test shows that 10 % error in C/R still leaves the
-image more than 50 dB down. `solve_codes` then gives the two settings, which the code law
-turns into gcode and pcode. Run B sets the codes and reads the IF output in normal mode,
-the image and then the wanted, so the trimmed figure is measured on transistors. Both runs
-start from the same operating point and mismatch draw, which their equal TIA offsets before
-the LO starts show (`offset_match_mv`). The untrimmed figure is derived, not measured: the
-mid-code image is the sum of the two parts at the test pins, and the mid-code wanted is the
-trimmed wanted scaled back by the gain code, with its R and C parts equal by design.
-Q-only is read first because the C branch's bias node settles with its mode from the
-operating point, and the change to I-only leaves only the R branch to be read.
+image more than 50 dB down. `solve_codes` gives the two settings, which the code law turns
+into gcode and pcode. The session then stops, the code pins are set to those codes, and it
+resumes in normal mode to read the IF output, the image and then the wanted (run B), so the
+trimmed figure is measured on transistors with the same mismatch draw. Q-only is read first
+because the C branch's bias node settles with its mode from the operating point, and the
+change to I-only leaves only the R branch to be read.
 
-The trim meets 36 dB in all eight jobs in the CI run behind the Results (schematic; the
-table above): 45.4 and 47.8 dB at tt, 44.7 and 55.0 dB at ss_hot, 44.1 and 49.2 dB at
-ss_cold, 48.7 and 52.2 dB at ff_cold. In the CI run of commit 586e594 both ff_cold jobs had
-stopped on the drift check of run B's image window: the window's phasor wandered by up to
-213 uV from one window to the one 25 ns later. That was numerical: the step then followed
-the edges, and at ff_cold's sharper edges the grid differed between LO cycles and between
-the four LO phases. On the fixed time grid (CPU time, below) windows 25 ns apart agree to
-about 1 uV. The CI run of commit 67c39b3, before the vector modulator change below, gave 29.5
-to 40.4 dB where it gave a figure.
+The mode and code pins move on 2 ns raised-cosine edges from behavioural sources, which set
+no breakpoints, so the fixed time grid keeps its phase against the clock. The windows are
+placed by measured settling, from one long session a corner (sample 1, windows slid in 10 ns
+steps up to 460 ns after each change, circuits of commit 089cfcc, design-time runs outside
+the project):
 
-What changed is the vector modulator. The trim trusts the code law, and before, the gain
-code moved the image inside the receiver 0.68 times the law between codes 52 and 56 and 3.7
-times across the major carry (tt, sample 1). The cells' currents into a short followed the
-law; what missed was the voltage that reaches the summing TIA. The I and Q main cells carry
-450 uA in 0.35 um pairs whose output conductance sat across the 1.5 k loads: a signal at the
-outputs returned through each cell's shared source node to whichever output the code had
-steered each segment to, so the output resistance moved with the code (1.19 to 1.35 kohm,
-1.8 % between codes 63 and 64). Now those two cells reach the outputs through lvt cascodes
-(in the Q main cell the steering switches are the cascodes, their "on" gate at 0.24 vdd), and
-their pairs' bodies go to vdd, which lifts their sources some 0.1 V for the room. The Q LSB
-and phase cells keep nfet switches into the outputs and got 1 um pairs. blk_vm_law now also
-reads the gain law into the summing TIA, codes 40 to 88 against code 64
-(`vm_gain_law_loaded`, limit 1 %): 0.59 to 0.99 % over the corners, where the old circuit
-read 4.8 % at tt (a design-time run of the same deck on commit 0e5292f's cells). The Q' load
-is 1.35 k against 1.5 k on I': with equal loads the summing TIA's C/R balance rose from 1.05
-to 1.14 at tt and pushed the nulls to low gain codes. Design failures records the attempts on
-the way, and Design review row T-2 the finding.
+| window | opens at | worst distance from a much later window |
+|---|---|---|
+| Q-only (test pins) | 270 ns | 0.074 % at ss_hot (0.058 % at ss_cold, 0.013 % at tt, 0.003 % at ff_cold) |
+| I-only (test pins) | 160 ns after the mode change | 0.064 % at ss_hot |
+| trimmed image (IF output) | 70 ns after the codes change, four readings 10 ns apart | 0.62 % at tt (1.06 uV), 0.49 % at ss_hot and ss_cold, 0.19 % at ff_cold |
+| wanted (IF output) | 140 ns after the tone change | 0.05 % at ss_hot |
+
+Before, run A read its Q-only window at 200 ns, 0.8 % short of its settled value, which is
+the size of a trimmed image (Design review row M-8).
+
+The trimmed image is the one extrapolated figure. After the codes change, what settles at
+the IF output is an offset, with time constants of 15 to 21 ns, which the IF-cycle DFT turns
+by 18 degrees every 10 ns. The bench reads four windows 10 ns apart. Where the last three
+agree to 2 % of the image and 1 uV, the last stands as read (ff_cold). Otherwise Aitken's
+estimate stands, but only where the step ratio, with that turn taken back, is real within 2
+degrees and between 0.3 and 0.7, and where the estimates from the first three and the last
+three readings agree to 10 %; else the window fails. In the long sessions the ratio read 0.51
+at tt, 0.63 at ss_hot and 0.61 at ss_cold, within 0.05 degrees of real. The trim prints
+`image_extrapolated` (1 where the estimate was used). rx's image is read the same way from
+200 ns, where the estimate lies 1.4 uV (0.47 %) from a window at 558 ns at tt. A failed image
+window drops only ir_db and ir_untrimmed_db, and gain_db still stands once the wanted window
+passes its own checks. A failed run A voids the job, because there are no codes.
+
+The same long sessions, with the first mismatch draw, against the two-run trim of the CI run
+of commit 1ac16e3 on the same circuits and the same draw:
+
+| corner, sample 1 | two runs: gcode, pcode | ir_db | gain_db | one session: gcode, pcode | ir_db | gain_db |
+|---|---|---|---|---|---|---|
+| tt | 63, -13 | 45.36 | 24.35 | 61, -11 | 49.62 | 24.30 |
+| ss_hot | 33, -16 | 44.67 | 22.79 | 31, -14 | 50.57 | 22.76 |
+| ss_cold | 43, -13 | 44.08 | 23.80 | 41, -10 | 50.88 | 23.77 |
+| ff_cold | 104, -12 | 48.66 | 25.57 | 104, -11 | 48.33 | 25.60 |
+
+The gains agree within 0.05 dB. The codes moved by up to three steps, as the better settled
+Q-only window predicts (0.8 % is two gain steps), and the image fell by 4 to 7 dB where run A
+had read early.
+
+The untrimmed figure is derived, not measured: the mid-code image is the sum of the two
+parts at the test pins, and the mid-code wanted is the trimmed wanted scaled back by the gain
+code, with its R and C parts equal by design. A measured normal-mode image at mid codes (tt,
+with mismatch, on an earlier circuit) was 0.2 mV off the sum of its parts in 0.79 mV, which
+puts the derived figure about 2 dB off.
 
 ### Power-down and wake-up
 
-ctrl gates i_en, q_en and tbuf_en with en, so en low turns off the vector modulator and the
-test buffer as well as the blocks that take en directly. The wakeup bench starts from en low
-with clk2x held still for the first 5.5 ns (static current), then running (the divider and
-the input buffers toggle whenever clk2x runs), and raises en at 20 ns with the wanted tone
-applied. The wake-up time runs from en rising until the IF output's 5 MHz amplitude (one IF
-cycle, stepped every 5 ns) stays within 1 % of its value at the end of the run. Where the
-run's last 50 ns of windows still differ by more than 0.2 %, the end does not count as
-settled and the bench prints the time only as a lower bound (`wake_at_least_us`).
+en low powers every block down. ctrl gates i_en, q_en and tbuf_en with en, the analog blocks
+take en directly, and the clock generator stops itself: its first input stages are NAND
+gates with run, a copy of en delayed 5 to 10 ns on its fall, so every internal clock parks low,
+and run resets every dynamic node of the divide-by-2, the enable latches and the
+divide-by-8 to the state that the receiver benches start from. When en falls, ctrl drops
+lo_en within 0.25 ns and the enable latches gate the LO within 1.7 ns, before run falls, so
+the last pulses are whole. When en rises, clk_ctl starts 1.2 to 1.6 ns later and lo_en rises
+after the synchroniser and the start-up counter, some 46 ns in.
 
-In the CI run of commit 1ac16e3 (Results) the supply current with en low and clk2x still
-(leakage only) is 14.4, 12.1, 12.7 and 17.6 uA at tt, ss_hot, ss_cold and ff_cold, and 639 to
-727 uA with clk2x running, all of it the clock generator's divider and input buffers. The LO
-starts 49.6 to 49.7 ns after en. The wake-up time is 0.22, 0.35, 0.40 and 0.18 us (limit
-1 us); over the last 50 ns of window starts of the 780 ns run the amplitude moves 0.0001,
-0.016, 0.051 and 0.0015 %. The slowest node is the RF node, which the switch bias resistors
-and the switches pull from vdd down to some 0.57 V behind the 25 pF input capacitor once the
-TIAs leave the rail (about 160 ns after en at ss_cold): it sets the figure at ss_cold, where
-the mixer's baseband amplitude is still 0.9 % low in the window starting at 425 ns (a
-design-time run that saved each stage's output), and it still moves 1.4, 5.9, 18.6 and
-0.2 mV from one IF cycle to the next at the end of the run. The C branch's DC-isolation node,
-which charges through some 0.46 Mohm, moves 8 to 14 mV a cycle while the amplitude holds.
-Two references were slow before: the TIA's common-mode reference (0.8 pF on its divider, which
-held the TIA outputs at the rail some 150 ns at ss_cold) and the summing TIA's (1 pF, still 8 to
-79 mV a cycle at 600 ns); they now have 0.17 and 0.2 pF and settle within 0.002 mV a cycle.
-The earlier 620 ns run printed only lower bounds (0.27 to 0.385 us, CI run of commit 586e594),
-and its 25 ps step let the settled amplitude wander 0.1 to 0.3 % (Design failures).
+The wakeup bench starts from the en-low operating point without any `.ic`. It solves that
+point at gmin 1e-12 and again at 1e-15 and fails unless the supply current agrees within
+1 uA and each of the 103 nodes of clkgen and ctrl that drive a gate agrees within 10 mV, with
+none between 20 % and 80 % of vdd (nodes inside a series stack are left out). A floating
+node would move with gmin. At -40 C the 1e-15 solve converges only by ngspice's transient
+continuation, which the bench allows for that solve alone and prints (`off_gmin_continued`);
+the bench's own operating point and its transient must converge directly. The transient holds
+clk2x still for the first 5.5 ns (off_current), then runs it with en still low
+(off_current_clocked), and raises en at 20 ns with the wanted tone applied. The wake-up time
+runs from en rising until the IF output's 5 MHz amplitude (one IF cycle, stepped every 5 ns)
+stays within 1 % of its value at the end of the run. The run is as long as its corner needs by
+measured settling: 600 ns at tt and ff_cold, 760 ns at ss_hot and 780 ns at ss_cold (any other
+supply and temperature gets 780 ns). Where the run's last 50 ns of windows still differ by more
+than 0.2 %, the end does not count as settled and the bench prints the time only as a lower
+bound (`wake_at_least_us`), which fails the row.
+
+@POWERFIGS@
+
+The slowest node is the RF node, which the switch bias resistors and the switches pull from
+vdd down to some 0.57 V behind the 25 pF input capacitor once the TIAs leave the rail (about
+160 ns after en at ss_cold). It sets the figure at ss_cold. The en-low current is leakage,
+nearly all of it in the vector modulator (an operating-point split at ss_cold); clkgen, ctrl
+and the mixer draw 0.035 uA at tt, and 0.19 to 0.25 uA with clk2x running (design-time runs of
+those blocks alone). Before this change the clocked figure was 639 to 727 uA, and from an
+operating point without the reset `.ic` the stopped figure read 32 uA at tt, 91 uA at ff_cold
+and 216 uA at tt with gmin 1e-15 (Design review rows M-1, P-1 and P-2).
+
+### TIA gain spread
+
+The image after trim depends on how well the I and Q paths match before the gain code takes
+up the rest, and at the C/R crossings the code has little reach to spare. R_F and the input
+resistors are short res_high_po_0p35 units, chosen for their small corner spread, but about
+60 % of a short unit is head resistance, which carries most of its mismatch. Each is now a
+series-parallel array of the same units, each its own device: R_F is four groups of four in
+series, each input resistor two groups of fourteen, so the values and the corner behaviour
+are unchanged and the mismatch averages. The bias mirror that sets the TIA currents is 16
+times larger (8 x 1.4 um). `make tia-spread` runs blk_tia_zin on 30 fixed seeds at tt
+(`benches/tia_spread.toml`, schematic, not run by CI):
+
+| figure over 30 seeds, tt | before (commit 089cfcc) | now (commit 7fa0ab3) |
+|---|---|---|
+| TIA gain sigma | 0.293 dB (19.08 to 20.54 dB) | 0.075 dB (19.82 to 20.13 dB) |
+| input impedance sigma | 8.66 ohm | 2.85 ohm |
+| supply power sigma | 0.236 mW | 0.090 mW |
+
+The I and Q TIAs mismatch independently, so Q/I spreads 0.106 dB (1.23 %) sigma and 3 sigma is
+3.7 %. At the crossing with C/R at 1.277 (ff, 85 C, 1.71 V, resistors high) the gain code's
+reach to 1.333 leaves 4.4 %, which is 3.5 sigma; at 0.841 (ss, -40 C, 1.71 V, resistors low)
+the reach to 0.80 leaves 5.1 %, 4.1 sigma. Thirty samples put the gain sigma between 0.060 and
+0.101 dB at 95 % confidence, so at the upper end 3 sigma of Q/I (0.43 dB) would just exceed the 0.375 dB left at
+the first crossing. The corner rows of the TIA moved little: input impedance 199.8 to 259.9 ohm,
+gain 19.79 to 20.01 dB, loop margins within 0.5 degree, headroom 4 to 8 mV higher. The zin
+sigma row of the spread configuration (stretch, 1.4 ohm) is missed at 2.85 ohm, so with
+mismatch a part at ff_cold can fall below 195.5 ohm; the locked rows are judged without it.
 
 ### Crossed corners
 
 The locked corners pair slow transistors with high resistors and fast with low, at the
 supply and temperature that hurt each most. The specification's ranges also allow the
 crossings below, which `make crossed` runs (`signoff run benches/crossed.toml`, the block
-benches op, blk_tia_zin, blk_sum_cr, blk_vm_law and blk_clkgen_pulses with their rows). CI
-does not run it. The "missed first" column comes from `signoff sim` runs of those benches,
+benches op, blk_tia_zin, blk_sum_cr, blk_vm_law and blk_clkgen_pulses and the s11 bench, with
+their rows). CI does not run it. The "missed first" column comes from `signoff sim` runs of those benches,
 one bench and corner at a time, on earlier circuits; the "now" column from one whole run of
 that configuration on the circuits of commit 586e594 (schematic; SIGNOFF FAIL on the three
 rows below, 16 of 19 items passed). It was not run again after the two reference capacitors
@@ -256,6 +312,37 @@ resistor-independent input impedance is needed. On the cascoded vector modulator
 reads 1.21 % (limit 1 %) at sf, -40 C, resistors high, and the phase law 0.246 degrees
 (limit 0.2) at ss, 85 C, resistors low; before, they missed at fs and ff, 85 C (1.70 % and
 0.246 degrees).
+
+The later changes were run again at the crossings one bench and corner at a time (`signoff
+sim` on `benches/crossed.toml`, schematic). op with the weak-inversion branch (commit ba5b0a6,
+before the TIA's resistor arrays) meets every headroom row at all 14 crossings; the smallest
+margin is 57.2 mV in the TIA at sf, -40 C, resistors low. blk_tia_zin with the resistor arrays
+(commit 53bd10a) leaves the five input-impedance misses where they were: 276.85, 276.21 and
+269.61 ohm at ff, fs and sf, 85 C, resistors high, 188.55 ohm at ss, -40 C, resistors low and
+194.90 ohm at fs, -40 C, resistors low. The other nine crossings read 197.9 to 261.8 ohm.
+
+`make crossed` now also runs s11 at 902, 915 and 928 MHz. Every crossing meets -8 dB (runs of
+commit e0cd66d, 124 CPU-minutes for the 42 runs):
+
+| crossing | 902 MHz | 915 MHz | 928 MHz |
+|---|---|---|---|
+| ff, 85 C, 1.71 V, resistors high | -11.14 | -11.14 | -11.12 |
+| fs, 85 C, 1.71 V, resistors high | -10.31 | -10.29 | -10.27 |
+| sf, 85 C, 1.71 V, resistors high | -11.63 | -11.56 | -11.51 |
+| fs, 85 C, 1.71 V, resistors low | -11.49 | -11.48 | -11.46 |
+| ss, 85 C, 1.71 V, resistors low | -11.76 | -11.73 | -11.68 |
+| ss, -40 C, 1.89 V, resistors high | -12.51 | -12.51 | -12.47 |
+| ff, 85 C, 1.71 V, resistors low | -12.29 | -12.30 | -12.30 |
+| fs, -40 C, 1.71 V, resistors high | -11.47 | -11.46 | -11.42 |
+| fs, -40 C, 1.71 V, resistors low | -12.33 | -12.35 | -12.34 |
+| sf, 85 C, 1.71 V, resistors low | -12.70 | -12.66 | -12.63 |
+| sf, -40 C, 1.71 V, resistors high | -12.58 | -12.47 | -12.27 |
+| sf, -40 C, 1.71 V, resistors low | -12.97 | -12.85 | -12.78 |
+| ff, -40 C, 1.89 V, resistors high | -12.30 | -12.44 | -12.43 |
+| ss, -40 C, 1.71 V, resistors low | -12.49 | -12.52 | -12.49 |
+
+S11 in dB, schematic. On a 64th-period grid s11 at ss_hot, 902 MHz reads -10.509 dB against
+-10.543 dB on the 32nd (1.5 times the CPU), so the 32nd stays (Design review row M-4).
 
 ### CPU time
 

@@ -285,3 +285,17 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: the headroom check counted the vector modulator's off steering switches (vgs -0.93 V) and the TIA's start-up device as conducting. Their margins were large, so no figure moved.
 - Cause: ngspice prints a pfet's vgs and vth with the nfet's sign, and the check compared |vgs| with |vth|.
 - Fix: the check compares the signed values.
+
+## clkgen: the gated first stage widened the LO pulses
+- Failed: with en gating clk2x at the first input stage, two stacked 3.6 um nfets gave LO widths of 25.96 % at tt and 26.35 % at ss_cold (blk_clkgen_pulses).
+- Cause: the stack pulled down harder than the single 1.8 um nfet of the plain inverter it replaced, which moved the stage's switching point.
+- Fix: 2.6 um for the clocked nfet over 3.6 um for the one that run drives; the widths are back at 24.6 to 25.5 % over the corners.
+
+## wakeup: the en-low point at gmin 1e-15 does not converge at -40 C
+- Failed: the second en-low solve, at gmin 1e-15, fell back to ngspice's transient continuation at ss_cold and ff_cold, so the bench failed there and wake_time, off_current and off_current_clocked went unmeasured. itl1 1000, 100 gmin and source steps, pivtol 1e-30, rshunt 1e15, the Sparse solver and gmin 1e-14 in one step did not help.
+- Cause: the vector modulator. Without it, the summing TIA and the test buffer the rest converges at 1e-15; with it alone added back it does not. With en low its bias lines and current-mirror nodes carry no current, and at -40 C their leakage leaves them barely defined (at ss_cold the vector modulator's bias line moves from 0.22 V at gmin 1e-12 to 0.10 V at 1e-14).
+- Fix: the bench lets that one solve converge by continuation and prints that it did; its own operating point and its transient must still converge directly, and the comparison of the two points is unchanged. Ties for the analog blocks' bias lines with en low would give a direct solve; they are not built.
+
+## wakeup: a deck parameter cannot see the temperature
+- Failed: a `.param` run length chosen from the temperature read an undefined value (ngspice's temp and temper are not defined for parameters).
+- Fix: the run length is chosen in `.control` from v(vdd) and a behavioural source that reads temper.
