@@ -38,8 +38,8 @@ ctpn tpn 0 10p
 .control
 * en-low operating point, no .ic
 * A floating node moves with gmin, so the point is solved again at 1e-15 and both are compared.
-* At -40 C that solve converges only by ngspice's transient continuation, which the log's
-* sections let tools/post_wakeup.py allow there alone.
+* Where that solve converges only by ngspice's transient continuation, its result is no DC point,
+* so tools/post_wakeup.py makes no comparison and the comparison's rows fail.
 set filetype=ascii
 op
 write op_gmin.raw

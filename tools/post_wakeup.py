@@ -166,8 +166,8 @@ CONTINUATION = ("Transient op started", "Transient op finished successfully")
 
 
 def check_log_sections(text):
-    """The bench's own operating point and its transient must converge directly; the low-gmin
-    solve may converge by continuation, which the result says (1), but never fail."""
+    """The bench's own operating point and its transient must converge directly. Whether the
+    low-gmin solve needed continuation (1) or not (0); it must not fail."""
     if text.count(LOW_GMIN_MARK) != 1 or text.count(TRANSIENT_MARK) != 1:
         raise rx.RunCheckError("the log does not hold the bench's three sections")
     first, rest = text.split(LOW_GMIN_MARK)
@@ -202,9 +202,16 @@ def analysis():
     log = folder / "run.log"
     if not log.exists():
         raise rx.RunCheckError(f"{log}: no simulator log")
-    continued = check_log_sections(log.read_text(errors="replace"))
-    figures = off_state(folder)
-    figures["off_gmin_continued"] = continued
+    figures = {}
+    # the comparison has rows of its own, so a point that cannot be compared drops only them
+    try:
+        if check_log_sections(log.read_text(errors="replace")):
+            raise rx.RunCheckError("the en-low point at gmin 1e-15 converged only by transient continuation, "
+                                   "which leaves no DC point to compare")
+        figures.update(off_state(folder))
+    except (rx.RunCheckError, MeasureError) as err:
+        print(f"run check failed: en-low operating point: {err}", file=sys.stderr)
+        print(f"run check failed: en-low operating point: {err}")
     t, cols = rx.load(folder / "wakeup.dat", NAMES)
     static = rx.window_mean(t, cols["isup"], 1e-9, CLOCK_START - 0.5e-9)
     clocked = rx.window_mean(t, cols["isup"], CLOCK_START + 2e-9, CLOCK_START + 2e-9 + 8 / LO)
