@@ -56,3 +56,37 @@ def test_check_log_fails_on_a_transient_operating_point(tmp_path):
     with pytest.raises(rx.RunCheckError):
         rx.check_log(tmp_path / "absent.log")
 
+
+
+def lo_run(t, period=1 / 910e6):
+    """Switch-gate pulses of 25 % with 40 ps edges."""
+    phase = (t % period) / period
+    return 1.8 * np.clip(np.minimum(phase, 0.25 - phase + 0.0) * period / 40e-12 + 0.5, 0, 1) * (phase < 0.3)
+
+
+def window_cols(lo):
+    return {"lo0": lo, "iref": np.full(lo.shape, 20e-6)}
+
+
+@pytest.mark.parametrize("offset", [0.0, 1e-15, 0.5e-12, 3e-12, 0.3e-9, 1.0989e-9 - 1e-15])
+def test_the_lo_check_passes_a_running_lo_wherever_the_window_falls(offset):
+    t = np.arange(0, 400e-9, 17.17e-12)
+    start = 13 / 910e6 + offset
+    rx.check_window(t, window_cols(lo_run(t)), start, 910e6, 1.8, 20e-6, "test")
+
+
+@pytest.mark.parametrize("case", ["missing", "stopped", "half rate", "late start"])
+def test_the_lo_check_fails_a_missing_pulse_a_stopped_or_slow_lo(case):
+    t = np.arange(0, 400e-9, 17.17e-12)
+    lo = {"missing": lo_run(t) * ~((t > 100e-9) & (t < 100e-9 + 1 / 910e6)),
+          "stopped": np.zeros_like(t),
+          "half rate": lo_run(t, 2 / 910e6),
+          "late start": lo_run(t) * (t > 60e-9)}[case]
+    with pytest.raises(rx.RunCheckError):
+        rx.check_window(t, window_cols(lo), 20e-9, 910e6, 1.8, 20e-6, "test")
+
+
+def test_pulses_count_none_before_the_lo_starts():
+    t = np.arange(0, 400e-9, 17.17e-12)
+    assert rx.pulses(t, lo_run(t) * (t > 60e-9), 0, 50e-9, 0.9) == 0
+    assert rx.pulses(t, lo_run(t), 0, 50e-9, 0.9) > 40

@@ -29,7 +29,7 @@ def main():
     axes[1].set_xlabel("time (ns)")
     axes[1].legend(loc="upper right", fontsize=8)
     for ax in axes:
-        for start, length in (IMAGE, WANTED):
+        for start, length in (rx.settling_span(IMAGE), WANTED):
             ax.axvspan(start * 1e9, (start + length) * 1e9, alpha=0.12)
         ax.grid(alpha=0.3)
     axes[0].text(WANTED[0] * 1e9 + 5, axes[0].get_ylim()[1] * 0.8, "wanted 915 MHz", fontsize=8)

@@ -60,10 +60,16 @@ def load(path, names):
     return t, cols
 
 
+def rising_edges(t, v, level):
+    """Times of the rising crossings of level, by interpolation between samples."""
+    above = v > level
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[rising] + (level - v[rising]) * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+
+
 def pulses(t, v, start, stop, level):
-    inside = (t >= start) & (t <= stop)
-    above = v[inside] > level
-    return int(np.count_nonzero(~above[:-1] & above[1:]))
+    edges = rising_edges(t, v, level)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
 def window_mean(t, v, start, stop):
@@ -75,11 +81,16 @@ def window_mean(t, v, start, stop):
 
 def check_window(t, cols, start, lo, vdd, settled_ref, name, length=WINDOW):
     """The run checks of one measurement window: LO running, reference settled."""
+    # every LO period in the window holds one pulse: no gap, no extra edge, none missing at the ends
     stop = start + length
-    want = lo * length
-    count = pulses(t, cols["lo0"], start, stop, vdd / 2)
-    if abs(count - want) >= 1:
-        raise RunCheckError(f"{name}: {count} lo0 pulses in the window, expected {want:.1f}")
+    period = 1 / lo
+    edges = rising_edges(t, cols["lo0"], vdd / 2)
+    edges = edges[(edges >= start - period) & (edges < stop + period)]
+    gaps = np.diff(edges)
+    if edges.size < 2 or edges[0] > start + period or edges[-1] < stop - period or \
+            np.any(np.abs(gaps - period) > 0.5 * period):
+        raise RunCheckError(f"{name}: lo0 does not pulse once every LO period through the window "
+                            f"({np.count_nonzero((edges >= start) & (edges < stop))} pulses, expected {lo * length:.1f})")
     ref = window_mean(t, cols["iref"], start, stop)
     if abs(ref - settled_ref) > 0.01 * abs(settled_ref):
         raise RunCheckError(f"{name}: reference {ref * 1e6:.3f} uA is not within 1 % of its settled {settled_ref * 1e6:.3f} uA")
