@@ -265,7 +265,8 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - rx runs at tt alone, gain and function come from the trim, each trim job is one
        ngspice session, image windows are extrapolated, tpin and the trim's windows are
        placed by measured settling, and the wake-up bench runs only as long as its corner
-       needs. The README gives the budget bench by bench.
+       needs. The README gives the budget bench by bench. Not met: 478 CPU-minutes in the
+       run of commit 6b71644 against 400 (the trim alone 300, at 1.53 CPU-s per ns).
      - ``.ci/run`` prints its CPU total; ``tools/cpu.py`` per bench
    * - M-4
      - The receiver decks resolve an LO edge with about three grid points.
@@ -301,7 +302,8 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - Run A's windows open where they are within 0.1 % of their settled phasors at ss_hot
        and ss_cold (Q-only at 270 ns, I-only 160 ns after its change), and the mode and
        code pins move on raised-cosine edges, which set no breakpoints.
-     - ``trim`` at every corner and sample
+     - ``trim`` at every corner and sample: 39.8 to 58.4 dB after trim in the run of
+       commit 6b71644
    * - P-1
      - A static reset of the divide-by-2 and enable latches alone leaves the divide-by-8
        dynamic, so clk_ctl and ctrl's clock pins float with en low.
@@ -316,8 +318,11 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - The wake-up bench solves its en-low point without ``.ic`` at gmin 1e-12 and again at
        1e-15, and fails unless the supply current agrees within 1 uA and each of the 103
        gate-driving nodes of clkgen and ctrl within 10 mV, with none between 20 % and 80 % of
-       vdd. At -40 C the 1e-15 solve converges only by ngspice's transient continuation, which
-       the bench allows there alone and prints (``off_gmin_continued``).
+       vdd (rows off_point_current and off_point_nodes). At tt and ss_hot the two points agree
+       to 0.5 nA and 0.3 uV. At -40 C the whole receiver's 1e-15 solve converges only by
+       ngspice's transient continuation, which is no DC point, because the vector modulator's
+       bias nodes float with en low; the two rows stay open there until its bias nodes are
+       tied.
      - ``wakeup`` at every corner
    * - P-3
      - The CPU figure did not follow from the numbers: eight trim jobs of 1.4 us alone are

@@ -9,7 +9,7 @@ differential IF output, and a test-pin buffer lets a production tester read it.
 
 Every block is a hand-written SPICE subcircuit of kit devices in `cells/`, sized from gm/ID
 and inverter-delay tables that `tools/gmid.py` builds from ngspice sweeps. The top level is
-`top/cuemix.spice`. en low powers every block down (ctrl gates each enable with en), and the
+`top/cuemix.spice`. en low powers every block down, the clock generator included, and the
 production trim sets the gain and phase codes from what a tester sees at the test pins.
 
 ## Block diagram
@@ -33,32 +33,31 @@ production trim sets the gain and phase codes from what a tester sees at the tes
 ## Results
 
 All figures are from the **schematic** (no layout is extracted yet). The tables come from
-one whole run of `.ci/run` on a clean clone of commit 1ac16e3 with an empty HOME, made on
-2026-12-21 (tests 51 passed; SIGNOFF FAIL on s11 alone, whose ff_cold 902 MHz window moved
-0.023 on the 25 ps step; every other failing item stands in `signoff/pending`),
-written out by `python3 -m tools.results build/signoff/cuemix/spec` and its `--trim` option.
-The s11 row is from the whole CI run of commit c28796a, which puts s11 on the fixed time grid
-and changes nothing else in the circuits or benches; its 12 s11 jobs had ended, and its
-wake-up jobs had not, when this was written.
-Each corner's column is the worst value over its samples and its `at` points; a dash is a row
-that the run did not measure (not built yet, or no value, as listed in `signoff/pending`).
+one whole run of `.ci/run` on a clean clone of commit 6b71644 with shared/ beside it and an
+empty HOME, made on 2026-12-21 (tests 124 passed; SIGNOFF OPEN, every failing item in
+`signoff/pending`; 4,176 s of wall time on 8 cores), written out by
+`python3 -m tools.results build/signoff/cuemix/spec` and its `--trim` option. Each corner's
+column is the worst value over its samples and its `at` points; a dash is a row that the run
+did not measure (not built yet, or no value, as listed in `signoff/pending`). The tool writes
+dashes for a row with any run missing, so the two off_point rows were filled in from the
+wakeup runs' logs.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit | status in the run |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | >= 18 | 23.79 | 22.81 | 23.62 | 24.37 | dB | met on the schematic |
-| image_rejection | >= 36 | 45.36 | 44.67 | 44.08 | 48.66 | dB | met on the schematic |
-| image_rejection_untrimmed | printed (stretch) | 27.24 | 20.1 | 21.76 | 22.75 | dB | measured on the schematic (stretch) |
-| s11 | <= -8 | -12.5 | -10.44 | -11.56 | -12.02 | dB | met on the schematic (run of c28796a) |
+| conversion_gain | >= 18 | 23.64 | 22.09 | 23.12 | 24.8 | dB | met on the schematic |
+| image_rejection | >= 36 | 50.32 | 42.73 | 39.75 | 54.01 | dB | met on the schematic |
+| image_rejection_untrimmed | printed (stretch) | 28.55 | 19.96 | 21.99 | 27.53 | dB | measured on the schematic (stretch) |
+| s11 | <= -8 | -12.57 | -10.41 | -11.63 | -12.04 | dB | met on the schematic |
 | oob_iip3 | >= 8 | - | - | - | - |  | not measured |
-| power | <= 20 | 16.87 | - | - | - | mW | met on the schematic |
-| test_pin | >= -1, <= 1 | -0.02645 | -0.04336 | -0.04425 | -0.01195 | dB | met on the schematic |
+| power | <= 20 | 17 | - | - | - | mW | met on the schematic |
+| test_pin | >= -1, <= 1 | -0.0268 | -0.04301 | -0.04443 | -0.01495 | dB | met on the schematic |
 | model_agreement | >= -1, <= 1 | - | - | - | - |  | not measured |
-| noise_figure | <= 9 (stretch) | 34.03 | 33.65 | 33.22 | 34.3 | dB | missed on the schematic (stretch) |
+| noise_figure | <= 9 (stretch) | 34.01 | 33.62 | 33.16 | 34.28 | dB | missed on the schematic (stretch) |
 | blocker_desense | >= 0 (stretch) | - | - | - | - |  | not measured (stretch) |
-| function_tt | >= 36 | 44.36 | - | - | - | dB | met on the schematic |
-| function | >= 10 | 44.36 | 23.16 | 26.23 | 22.89 | dB | met on the schematic |
-| tia_phase_margin | >= 45 | 76.81 | 80.54 | 88.95 | 72.68 | deg | met on the schematic |
-| tia_cm_phase_margin | >= 45 | 70.28 | 72.13 | 74.11 | 68.48 | deg | met on the schematic |
+| function_tt | >= 36 | 44.44 | - | - | - | dB | met on the schematic |
+| function | >= 10 | 50.32 | 42.73 | 39.75 | 54.01 | dB | met on the schematic |
+| tia_phase_margin | >= 45 | 76.6 | 80.37 | 88.68 | 72.24 | deg | met on the schematic |
+| tia_cm_phase_margin | >= 45 | 70.56 | 72.46 | 74.92 | 68.74 | deg | met on the schematic |
 | sum_phase_margin | >= 45 | 92.02 | 93.74 | 95.13 | 90.69 | deg | met on the schematic |
 | sum_cm_phase_margin | >= 45 | 65.5 | 64.35 | 65.32 | 66.56 | deg | met on the schematic |
 | tbuf_phase_margin | >= 45 | 77.87 | 81.31 | 80.97 | 73.97 | deg | met on the schematic |
@@ -68,16 +67,16 @@ that the run did not measure (not built yet, or no value, as listed in `signoff/
 | flow_setup_slack | >= 0 | - | - | - | - |  | not measured |
 | flow_hold_slack | >= 0 | - | - | - | - |  | not measured |
 | flow_violations | <= 0 | - | - | - | - |  | not measured |
-| lo_width_0 | >= 23.5, <= 26.5 | 25.19 | 24.6 | 25.32 | 24.98 | % | met on the schematic |
-| lo_width_90 | >= 23.5, <= 26.5 | 25.16 | 24.58 | 25.28 | 24.96 | % | met on the schematic |
-| lo_width_180 | >= 23.5, <= 26.5 | 25.19 | 24.63 | 25.35 | 24.97 | % | met on the schematic |
-| lo_width_270 | >= 23.5, <= 26.5 | 25.2 | 24.64 | 25.36 | 24.98 | % | met on the schematic |
-| lo_spacing | <= 0.5 | 0.02537 | 0.09992 | 0.08574 | 0.01403 | deg | met on the schematic |
-| lo_runt | <= 0.3 | 0.001957 | 0.00634 | 0.001588 | 0.002611 | V | met on the schematic |
-| lo_edge | <= 60 | 41.23 | 47.62 | 44.54 | 35 | ps | met on the schematic |
-| quadrature | >= 88, <= 92 | 90 | 90.06 | 90.03 | 89.98 | deg | met on the schematic |
-| tia_input_impedance | >= 195.5, <= 264.5 | 230.5 | 260 | 247.5 | 199.9 | ohm | met on the schematic |
-| tia_input_phase | >= -15, <= 15 | -4.943 | -6.754 | -7.031 | -3.609 | deg | met on the schematic |
+| lo_width_0 | >= 23.5, <= 26.5 | 25.25 | 24.57 | 25.46 | 25.12 | % | met on the schematic |
+| lo_width_90 | >= 23.5, <= 26.5 | 25.22 | 24.55 | 25.42 | 25.1 | % | met on the schematic |
+| lo_width_180 | >= 23.5, <= 26.5 | 25.25 | 24.6 | 25.5 | 25.13 | % | met on the schematic |
+| lo_width_270 | >= 23.5, <= 26.5 | 25.25 | 24.61 | 25.5 | 25.12 | % | met on the schematic |
+| lo_spacing | <= 0.5 | 0.02398 | 0.1024 | 0.09249 | 0.01309 | deg | met on the schematic |
+| lo_runt | <= 0.3 | 0.002285 | 0.007216 | 0.002939 | 0.002785 | V | met on the schematic |
+| lo_edge | <= 60 | 40.26 | 48.43 | 44.41 | 35 | ps | met on the schematic |
+| quadrature | >= 88, <= 92 | 89.98 | 89.96 | 89.94 | 89.98 | deg | met on the schematic |
+| tia_input_impedance | >= 195.5, <= 264.5 | 230.4 | 259.9 | 247.2 | 199.8 | ohm | met on the schematic |
+| tia_input_phase | >= -15, <= 15 | -4.953 | -6.771 | -7.082 | -3.616 | deg | met on the schematic |
 | tia_gain | >= 18, <= 23 | 20.01 | 19.99 | 20.01 | 19.79 | dB | met on the schematic |
 | cr_capacitor_bias | >= 1 | 1.294 | 1.235 | 1.238 | 1.353 | V | met on the schematic |
 | cr_ratio | >= 0.8, <= 1.33 | 1.054 | 1.198 | 1.148 | 0.9027 |  | met on the schematic |
@@ -85,56 +84,53 @@ that the run did not measure (not built yet, or no value, as listed in `signoff/
 | vm_phase_law | <= 0.2 | 0.04639 | 0.1628 | 0.1147 | 0.1006 | deg | met on the schematic |
 | vm_gain_law_loaded | <= 1 | 0.7644 | 0.586 | 0.6893 | 0.9879 | % | met on the schematic |
 | headroom_bias | >= 50 | 465.1 | 444.5 | 631.5 | 504 | mV | met on the schematic |
-| headroom_tia | >= 50 | 141.4 | 156.9 | 104.5 | 121.8 | mV | met on the schematic |
-| headroom_vm | >= 50 | 113.6 | 94.79 | 116 | 131.8 | mV | met on the schematic |
+| headroom_tia | >= 50 | 146.6 | 163.1 | 109.5 | 126 | mV | met on the schematic |
+| headroom_vm | >= 50 | 113.4 | 94.64 | 115.8 | 131.7 | mV | met on the schematic |
 | headroom_sumtia | >= 50 | 139.8 | 159.3 | 107.7 | 113.9 | mV | met on the schematic |
-| headroom_tbuf | >= 50 | 463 | 425.9 | 257.6 | 479 | mV | met on the schematic |
+| headroom_tbuf | >= 50 | 463 | 396 | 257.6 | 479 | mV | met on the schematic |
 | vm_cm_phase_margin | >= 45 | 79.34 | 79.17 | 78.7 | 79.05 | deg | met on the schematic |
-| wake_time | <= 1 | 0.22 | 0.35 | 0.4 | 0.18 | us | met on the schematic |
-| headroom_tia_hot_low_supply | >= 50 | - | - | - | 172.1 | mV | met on the schematic |
-| headroom_vm_hot_low_supply | >= 50 | - | - | - | 76.2 | mV | met on the schematic |
+| wake_time | <= 1 | 0.215 | 0.345 | 0.405 | 0.185 | us | met on the schematic |
+| headroom_tia_hot_low_supply | >= 50 | - | - | - | 179.7 | mV | met on the schematic |
+| headroom_vm_hot_low_supply | >= 50 | - | - | - | 76.02 | mV | met on the schematic |
 | headroom_sumtia_hot_low_supply | >= 50 | - | - | - | 131.6 | mV | met on the schematic |
 | tia_input_impedance_hot_low_supply | >= 195.5, <= 264.5 | - | - | - | 211.2 | ohm | met on the schematic |
-| tia_input_phase_hot_low_supply | >= -15, <= 15 | - | - | - | -3.106 | deg | met on the schematic |
-| off_current | <= 50 | 14.38 | 12.06 | 12.74 | 17.59 | uA | met on the schematic |
+| tia_input_phase_hot_low_supply | >= -15, <= 15 | - | - | - | -3.103 | deg | met on the schematic |
+| off_current | <= 50 | 14.39 | 12.07 | 12.74 | 17.59 | uA | met on the schematic |
+| off_current_clocked | <= 50 | 14.42 | 12.11 | 12.77 | 17.62 | uA | met on the schematic |
+| off_point_current | <= 1 | 0.000498 | 0.000471 | - | - | uA | met at tt and ss_hot; no DC point at -40 C (pending) |
+| off_point_nodes | <= 10 | 0.000245 | 0.000314 | - | - | mV | met at tt and ss_hot; no DC point at -40 C (pending) |
 
 The trim's jobs in the same run (image rejection after trim, with the sign-off's two mismatch
-samples). All eight meet 36 dB, from 44.1 dB (ss_cold, sample 1) to 55.0 dB (ss_hot, sample 2),
-so every job also clears the 40 dB that the design aimed at. The gain codes span 18 to 104 of 0
-to 127, and the phase code keeps at least 46 steps of room at every corner. In the previous CI
-run (commit 586e594) both ff_cold jobs had stopped on the drift check; the fixed time grid
-mended that (Design review row T-3).
+samples). All eight meet 36 dB, from 39.8 dB (ss_cold, sample 1) to 58.4 dB (tt, sample 2).
+Four reach the 50 dB aimed at: both tt and both ff_cold jobs (50.3 to 58.4 dB); the two
+ss_hot jobs give 42.7 and 46.6 dB and the ss_cold jobs 39.8 and 48.2 dB. The gain codes span
+18 to 86 of 0 to 127, and the phase code keeps at least 56 steps of room. Six of the eight
+trimmed images were extrapolated (`image_extrapolated`); the other two had settled. The
+mismatch draws are not those of the earlier runs below, because the clock generator's new
+devices come first in the netlist and move every later device's draw.
 
-| corner, sample | ir_db | ir_untrimmed_db | gain_db | gcode | pcode | pcode_room | c_over_r | offset_match_mv |
-|---|---|---|---|---|---|---|---|---|
-| ff_cold, 1 | 48.663 | 22.753 | 25.5721 | 104 | -12 | 52 | 0.86363 | 5.00217e-10 |
-| ff_cold, 2 | 52.1862 | 30.4226 | 25.0654 | 79 | 17 | 46 | 0.943263 | 4.99999e-11 |
-| ss_cold, 1 | 44.0786 | 27.2662 | 23.8043 | 43 | -13 | 51 | 1.08713 | 2.36239e-10 |
-| ss_cold, 2 | 49.2152 | 21.7588 | 23.292 | 26 | 10 | 53 | 1.17533 | 3.01256e-10 |
-| ss_hot, 1 | 44.6687 | 23.8268 | 22.7915 | 33 | -16 | 48 | 1.13494 | 2.33969e-10 |
-| ss_hot, 2 | 54.9583 | 20.0993 | 22.3213 | 18 | 7 | 56 | 1.21843 | 2.68748e-10 |
-| tt, 1 | 45.3601 | 40.3496 | 24.3452 | 63 | -13 | 51 | 1.00369 | 8.66261e-10 |
-| tt, 2 | 47.8261 | 27.2368 | 23.8478 | 43 | 10 | 53 | 1.08704 | 5.03691e-10 |
+| corner, sample | ir_db | ir_untrimmed_db | gain_db | gcode | pcode | pcode_room | c_over_r | image_extrapolated | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold, 1 | 55.1286 | 28.1205 | 24.8284 | 85 | 2 | 61 | 0.922632 | 0 | 2559.33 |
+| ff_cold, 2 | 54.0095 | 27.5324 | 24.7967 | 86 | 7 | 56 | 0.918103 | 1 | 2589.42 |
+| ss_cold, 1 | 39.7543 | 21.9899 | 23.1243 | 26 | -1 | 63 | 1.17091 | 1 | 2139.98 |
+| ss_cold, 2 | 48.2468 | 22.4893 | 23.1968 | 28 | 3 | 60 | 1.16141 | 1 | 2129.97 |
+| ss_hot, 1 | 42.7271 | 19.9577 | 22.094 | 18 | -3 | 61 | 1.221 | 0 | 2081.01 |
+| ss_hot, 2 | 46.5761 | 20.6315 | 22.1428 | 20 | 2 | 61 | 1.20401 | 1 | 2061.46 |
+| tt, 1 | 50.3227 | 28.5497 | 23.6409 | 46 | 1 | 62 | 1.07565 | 1 | 2240.8 |
+| tt, 2 | 58.4206 | 29.8083 | 23.6869 | 48 | 5 | 58 | 1.0646 | 1 | 2205.66 |
 
-The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) takes the TIA's
-loop to -4.9 degrees of phase margin at ff_cold and to 13.4 degrees at best over the corners
-(loops on a patched copy, in the same run), so tia_phase_margin fails under it.
+The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) passes in the
+same run: under it tia_phase_margin fails at every corner (loops on a patched copy).
 
-rx sets the codes (54, 0) by hand. In the same run it reads 44.4 dB at tt (image 296 uV
-against a wanted of 49.0 mV), and its image window moves 0.02 uV against the window 25 ns
-earlier, against a tolerance of 30 uV. A linear fit of the image phasors of design-time
-`signoff sim` runs of rx's deck at (54, 0), (62, 0) and (54, 12) on the circuits of commit
-586e594, with the 16.65 ps step and the image window at 280 ns (decks not in the project),
-put the null near (51.0, -1.0) at tt; it has not been fitted again on the fixed time grid.
-rx stays some steps off the null so that the image it reads stays well above what its drift
-check can resolve. The earlier step of 25 ps had left 0.3 to 0.9 mV of numerical error near
-5 MHz at the IF output, which hid the null (Design failures).
+rx sets the codes (54, 0) by hand. In the same run it reads 44.4 dB at tt with a gain of
+23.81 dB and 17.0 mW, its image extrapolated from four readings that start at 200 ns.
 
 ![rx at tt](doc/plots/rx_tt.png)
 
-`doc/plots/rx_tt.png`: the IF output and the two TIA outputs of rx at tt in the CI run of
-commit 1ac16e3 (schematic, codes 54 and 0, fixed time grid), drawn by `tools/plot_rx.py`; the
-shaded spans are the image and wanted windows.
+`doc/plots/rx_tt.png`: the IF output and the two TIA outputs of rx at tt in the same CI run
+(schematic, codes 54 and 0, fixed time grid), drawn by `tools/plot_rx.py`; the shaded spans
+are the image readings and the wanted window.
 
 Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
 every analog block biased. ctrl and the clock divider start in their reset state (`.ic` on
@@ -143,10 +139,11 @@ synchroniser and the start-up counter, some 46 ns in, as in use. The decks raise
 with a 60 ns raised-cosine envelope after the LO starts and cross-fade a tone change, because
 an abrupt start or change kicks the C branch's DC-isolation node (a microsecond time
 constant) and its tail leaks into the 5 MHz DFT. A run fails where its log shows a transient
-operating point, where the LO or the reference is not running in a window (DR-8), or where
-a window's 5 MHz phasor differs from the same window 25 ns earlier by more than a tenth of
-the smallest tone read from that window. rx reads the image first, 360 ns in, and the wanted
-after the tone change.
+operating point, where lo0 does not pulse once every LO period through a window or the
+reference is not settled (DR-8), or where a window read directly differs from the same window
+25 ns earlier by more than a tenth of the smallest tone read from that window. rx reads the
+image first and the wanted after the tone change. The quadrature row reads tpin, which drives
+the wanted tone in test mode at every corner without mismatch: 89.94 to 89.98 degrees.
 
 ### Image rejection after trim
 
@@ -230,9 +227,15 @@ The wakeup bench starts from the en-low operating point without any `.ic`. It so
 point at gmin 1e-12 and again at 1e-15 and fails unless the supply current agrees within
 1 uA and each of the 103 nodes of clkgen and ctrl that drive a gate agrees within 10 mV, with
 none between 20 % and 80 % of vdd (nodes inside a series stack are left out). A floating
-node would move with gmin. At -40 C the 1e-15 solve converges only by ngspice's transient
-continuation, which the bench allows for that solve alone and prints (`off_gmin_continued`);
-the bench's own operating point and its transient must converge directly. The transient holds
+node would move with gmin. The comparison has rows of its own (off_point_current and
+off_point_nodes), so a point that cannot be compared drops only them, while the bench's own
+operating point and its transient must converge directly or the bench fails. At -40 C
+(ss_cold and ff_cold) the whole receiver's 1e-15 solve converges only by ngspice's transient
+continuation, which leaves no DC point (at ff_cold it carried 48 uA through the RF input's
+coupling capacitor), so those two rows stand in `signoff/pending`. The cause is the vector
+modulator, whose bias lines and pair sources carry no current with en low and float: without
+it the rest of the receiver converges at 1e-15. Ties for the analog blocks' bias nodes with
+en low are needed and not built. The transient holds
 clk2x still for the first 5.5 ns (off_current), then runs it with en still low
 (off_current_clocked), and raises en at 20 ns with the wanted tone applied. The wake-up time
 runs from en rising until the IF output's 5 MHz amplitude (one IF cycle, stepped every 5 ns)
@@ -242,7 +245,11 @@ supply and temperature gets 780 ns). Where the run's last 50 ns of windows still
 than 0.2 %, the end does not count as settled and the bench prints the time only as a lower
 bound (`wake_at_least_us`), which fails the row.
 
-@POWERFIGS@
+In the CI run behind the Results the supply current with en low is 14.39, 12.07, 12.74 and
+17.59 uA at tt, ss_hot, ss_cold and ff_cold with clk2x stopped, and 14.42, 12.11, 12.77 and
+17.62 uA with it running. At tt and ss_hot the two en-low points agree to 0.5 nA and 0.3 uV
+over the 103 nodes. The LO starts 46.8 to 47.0 ns after en, and the wake-up time is 0.215,
+0.345, 0.405 and 0.185 us (limit 1 us).
 
 The slowest node is the RF node, which the switch bias resistors and the switches pull from
 vdd down to some 0.57 V behind the 25 pF input capacitor once the TIAs leave the rail (about
@@ -347,32 +354,45 @@ S11 in dB, schematic. On a 64th-period grid s11 at ss_hot, 902 MHz reads -10.509
 ### CPU time
 
 The receiver benches start settled, so each run simulates only what it reads: about 46 ns until
-ctrl releases lo_en, the settling after the LO starts, and one IF cycle (200 ns) a window.
-Windows on the large tones open 200 ns in and 140 ns after a change; image windows open 360 ns
-in and 230 ns after a change (`tools/receiver.py`): a trimmed image of 50 uV needs the tone's
-onset, which halves every 20 ns at ss_hot, below a tenth of it. The clk2x source is a smooth
-tanh of a cosine with 32 ps edges, which sets no breakpoints, and the receiver decks run at
-reltol 2e-3. tpin, which reads only large tones, steps at 25 ps at most: 28,000 time points for
-700 ns against 55,600 with the pulse source, for the same figures. rx, the trim, s11 and the
-wake-up bench run on a fixed time grid, a 32nd of a clk2x period (17.17 ps) with trtol 20 so
-that the truncation-error control does not cut it: every clock and LO edge then falls at the
-same place on the grid in every cycle and in all four LO phases, and the numerical error adds
-nothing near 5 MHz. A step that follows the edges left 0.3 to 0.9 mV of such error at 25 ps and
-still let the image wander at ff_cold at a 33rd of a period, and at 25 ps s11 scattered by 0.1
-to 1.3 dB between runs (Design failures; Design review rows T-1 and T-3). Against a 96th-period
-step the grid holds the TIA output to 0.5 % and a 3.7 mV image to 0.45 % and 1.6 degrees (rx's
-deck at ff_cold). It costs some 1.5 CPU-seconds per simulated nanosecond at tt, 1.7 at ff_cold.
-The loops bench sweeps 10 points a decade.
+ctrl releases lo_en, the settling after the LO starts, and one IF cycle (200 ns) a window, each
+placed by measured settling. The clk2x source is a smooth tanh of a cosine with 32 ps edges,
+which sets no breakpoints, and the receiver decks run at reltol 2e-3. rx, the trim, tpin, s11
+and the wake-up bench run on a fixed time grid, a 32nd of a clk2x period (17.17 ps) with trtol
+20 so that the truncation-error control does not cut it: every clock and LO edge then falls at
+the same place on the grid in every cycle and in all four LO phases, and the numerical error
+adds nothing near 5 MHz (Design review rows T-1 and T-3). The trim also runs at vntol 1e-4,
+which saved 5 % and moved its figures by 0.005 dB at most (tt, sample 1). The loops bench
+sweeps 10 points a decade.
 
-The budget of 180 CPU-minutes for the whole of `.ci/run` is not met. The run of commit 1ac16e3
-behind the Results tables used 516 CPU-minutes (user and system, from `times`) and 4,352 s of
-wall time on this 8-core machine. By ngspice's own analysis times (`python3 -m tools.cpu`) the
-trim took 296 minutes for its 16 runs, rx 88, the wake-up bench 61, tpin 29, s11 24 for its 12
-runs at 25 ps, and the loop, block and other benches about 6. The gap is 336 CPU-minutes: the
-trim alone is 1.6 times the budget. s11 on the fixed grid (commit c28796a) costs some 1.5 times
-its 25 ps figure, about 12 minutes more. The run of commit 586e594 had used 651 CPU-minutes
-(6,088 s of wall time, shared with two one-core design-time runs). On a 2-core machine this CI
-would take some 4.3 hours. `.ci/run` prints the figure it measures and the gap.
+The budget of 400 CPU-minutes for the whole of `.ci/run` is **not met**. The run behind the
+Results used 478.0 CPU-minutes (user and system, from `times`) and 4,176 s of wall time on 8
+cores, against 516 in the run of commit 1ac16e3. By ngspice's own analysis times
+(`python3 -m tools.cpu`):
+
+| bench | runs | simulated ns | CPU-s per ns | CPU-minutes |
+|---|---|---|---|---|
+| trim | 8 | 8 x 1,473 | 1.53 | 300.1 |
+| wakeup | 4 | 600, 760, 780, 600 | 1.49 | 68.0 |
+| s11 (receiver up to the vm) | 12 | 12 x 202 | 0.86 | 34.9 |
+| tpin | 4 | 4 x 352 | 1.47 | 34.6 |
+| rx (tt only) | 1 | 772 | 1.44 | 18.5 |
+| loops, op and the block benches | 33 | | | 9.1 |
+| Python, the kit's library loads and the shell | | | | 12.7 |
+| total | | | | 478.0 |
+
+A trim job is one ngspice session of 1,473 ns: 270 ns before the Q-only window and the window
+itself (200 ns), 160 ns before the I-only window and that window, 70 ns from the codes' change
+to the four image readings, which span 230 ns, and 140 ns from the tone change to the wanted
+window. The plan assumed 1.35 CPU-s per ns for it,
+the two-run trim's average in the run of commit 1ac16e3; the session costs 1.53, which was not
+taken apart further, so eight jobs alone take 300 minutes. The levers taken were rx at tt
+alone (its three other corners cost about 66 minutes in the run of commit 1ac16e3), one
+session per trim job, the extrapolated image (about 70 ns a job against a direct window),
+vntol 1e-4 in the trim (5 %) and the wake-up lengths by corner (380 ns less over the four
+runs); the session's own saving was not measured apart. What remains to be tried: the code
+pins as switched RC filters in place of 14 behavioural sources (about 5 % in one 50 ns
+comparison, not confirmed), a faster wake-up (the RF node behind the 25 pF input capacitor
+sets it), and s11 with fewer runs. On a 2-core machine this CI would take some 4 hours.
 
 ## Set-up and use
 
@@ -389,11 +409,13 @@ make all
 `signoff run signoff/cuemix.toml` whole after the tests. Only its last line SIGNOFF PASS
 means signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which lists what is not met or not built yet. `make bench BENCH=s11 CORNER=ss_hot` runs one
-bench at one corner while designing, and `make crossed` runs the block benches at the
-crossed corners.
+bench at one corner while designing, `make crossed` runs the block benches and s11 at the
+crossed corners (about two CPU-hours), and `make tia-spread` runs the TIA on 30 mismatch seeds.
 
-The other tools are ngspice 45 with KLU, the SKY130 kit under `$PDK_ROOT`, and Python 3 with
-NumPy, pytest and matplotlib (`requirements.txt`, which `make` installs; matplotlib only draws `doc/plots`).
+The other tools are ngspice 45 with KLU and its shared library (the trim drives one session
+through it; `.ci/run` installs Debian's libngspice0 where it is missing), the SKY130 kit under
+`$PDK_ROOT`, and Python 3 with NumPy, pytest and matplotlib (`requirements.txt`, which `make`
+installs; matplotlib only draws `doc/plots`).
 
 ## Layout of the repository
 

@@ -294,7 +294,8 @@ Each entry is a design attempt that failed, its cause and its fix.
 ## wakeup: the en-low point at gmin 1e-15 does not converge at -40 C
 - Failed: the second en-low solve, at gmin 1e-15, fell back to ngspice's transient continuation at ss_cold and ff_cold, so the bench failed there and wake_time, off_current and off_current_clocked went unmeasured. itl1 1000, 100 gmin and source steps, pivtol 1e-30, rshunt 1e15, the Sparse solver and gmin 1e-14 in one step did not help.
 - Cause: the vector modulator. Without it, the summing TIA and the test buffer the rest converges at 1e-15; with it alone added back it does not. With en low its bias lines and current-mirror nodes carry no current, and at -40 C their leakage leaves them barely defined (at ss_cold the vector modulator's bias line moves from 0.22 V at gmin 1e-12 to 0.10 V at 1e-14).
-- Fix: the bench lets that one solve converge by continuation and prints that it did; its own operating point and its transient must still converge directly, and the comparison of the two points is unchanged. Ties for the analog blocks' bias lines with en low would give a direct solve; they are not built.
+- Tried: letting that one solve converge by continuation. Its point is no DC point: at ff_cold it drew 2.76 mA from the supply and 48 uA through the RF input's coupling capacitor, and the comparison rightly failed.
+- Not mended: the comparison now has rows of its own (off_point_current, off_point_nodes), which stand in signoff/pending for the two cold corners, so wake_time and off_current are still measured there. Ties for the analog blocks' bias nodes with en low would give a direct solve; they are not built.
 
 ## wakeup: a deck parameter cannot see the temperature
 - Failed: a `.param` run length chosen from the temperature read an undefined value (ngspice's temp and temper are not defined for parameters).
