@@ -16,7 +16,7 @@ def cells():
 
 
 def points():
-    return tuple(pw.read_operating_point(CASES / name) for name in ("op_gmin.raw", "op_low_gmin.raw"))
+    return tuple(pw.read_operating_point(CASES / name) for name in ("op_gmin.txt", "op_low_gmin.txt"))
 
 
 def test_read_operating_point_of_a_raw_file():
@@ -29,7 +29,7 @@ def test_read_operating_point_of_a_raw_file():
 def test_read_operating_point_refuses_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(MeasureError):
         pw.read_operating_point(tmp_path / "absent.raw")
-    text = (CASES / "op_gmin.raw").read_text()
+    text = (CASES / "op_gmin.txt").read_text()
     garbled = tmp_path / "garbled.raw"
     garbled.write_text(text.replace("4.500000000000000e-01", "4.5e-01x"))
     with pytest.raises(MeasureError):
