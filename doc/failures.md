@@ -300,3 +300,8 @@ Each entry is a design attempt that failed, its cause and its fix.
 ## wakeup: a deck parameter cannot see the temperature
 - Failed: a `.param` run length chosen from the temperature read an undefined value (ngspice's temp and temper are not defined for parameters).
 - Fix: the run length is chosen in `.control` from v(vdd) and a behavioural source that reads temper.
+
+## run check: a window edge on an LO edge dropped a pulse
+- Failed: in the first whole CI run of the one-session trim (commit 3debf1c) the ff_cold job of sample 1 stopped on the LO check of its I-only window at 630 ns: 181 lo0 pulses where 182 were expected. The other seven jobs passed.
+- Cause: the check counted crossings between samples inside the window, ends included. A 200 ns window is exactly 182 LO periods and 11,648 grid steps, so an LO edge that falls in the grid step at the window's start has its twin in the step at the window's end, and both were left out. At ff_cold the LO's phase against the grid put an edge there.
+- Fix: the check times each rising edge by interpolation and requires one pulse every LO period through the window, with none missing at either end (tests with the window placed on and beside an edge, a missing pulse, a stopped and a half-rate LO). The CI run of commit 6b71644 then passed all eight jobs.
