@@ -349,7 +349,7 @@ commit e0cd66d, 124 CPU-minutes for the 42 runs):
 | ss, -40 C, 1.71 V, resistors low | -12.49 | -12.52 | -12.49 |
 
 S11 in dB, schematic. On a 64th-period grid s11 at ss_hot, 902 MHz reads -10.509 dB against
--10.543 dB on the 32nd (1.5 times the CPU), so the 32nd stays (Design review row M-4).
+-10.543 dB on the 32nd (design-time runs, schematic, circuits of commit ba5b0a6) (1.5 times the CPU), so the 32nd stays (Design review row M-4).
 
 ### CPU time
 
@@ -361,7 +361,8 @@ and the wake-up bench run on a fixed time grid, a 32nd of a clk2x period (17.17 
 20 so that the truncation-error control does not cut it: every clock and LO edge then falls at
 the same place on the grid in every cycle and in all four LO phases, and the numerical error
 adds nothing near 5 MHz (Design review rows T-1 and T-3). The trim also runs at vntol 1e-4,
-which saved 5 % and moved its figures by 0.005 dB at most (tt, sample 1). The loops bench
+which saved 5 % and moved its figures by 0.005 dB at most (two design-time trim sessions at tt,
+sample 1, schematic, on the circuits of commit bd228f9). The loops bench
 sweeps 10 points a decade.
 
 The budget of 400 CPU-minutes for the whole of `.ci/run` is **not met**. The run behind the
