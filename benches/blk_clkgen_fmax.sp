@@ -44,7 +44,7 @@ cbb270 bb270 0 10p
 * one kit flip-flop clock pin plus wire
 cctl clk_ctl 0 22f
 
-.save v(xclk.s) v(xmix.x0.gate)
+.save v(xclk.s) v(xmix.x0_gate)
 .tran 10p 12n
 
 .control
@@ -63,8 +63,8 @@ meas tran smax max v(xclk.s) from=$&s1 to=$&tb
 meas tran smin min v(xclk.s) from=$&s1 to=$&tb
 
 * lo0 pulse period over the same span
-meas tran g1 when v(xmix.x0.gate)=$&hv rise=1 td=$&s1
-meas tran gn when v(xmix.x0.gate)=$&hv rise=9 td=$&s1
+meas tran g1 when v(xmix.x0_gate)=$&hv rise=1 td=$&s1
+meas tran gn when v(xmix.x0_gate)=$&hv rise=9 td=$&s1
 let gperiod = (gn - g1)/nper
 
 let ok = 0

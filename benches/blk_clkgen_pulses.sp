@@ -45,7 +45,7 @@ cbb270 bb270 0 10p
 * one kit flip-flop clock pin plus wire
 cctl clk_ctl 0 22f
 
-.save v(xmix.x0.gate) v(xmix.x90.gate) v(xmix.x180.gate) v(xmix.x270.gate) v(clk_ctl) i(vdd)
+.save v(xmix.x0_gate) v(xmix.x90_gate) v(xmix.x180_gate) v(xmix.x270_gate) v(clk_ctl) i(vdd)
 .save v(xclk.run) v(xclk.cp) v(xclk.cn) v(xclk.m) v(xclk.s) v(xclk.q3)
 .tran 10p {tstop}
 
@@ -65,7 +65,7 @@ let centre = vector(4)
 let edge = 0
 let runt = 0
 let p = 0
-foreach g xmix.x0.gate xmix.x90.gate xmix.x180.gate xmix.x270.gate
+foreach g xmix.x0_gate xmix.x90_gate xmix.x180_gate xmix.x270_gate
   meas tran ta when v($g)=$&hv rise=1 td=$&start
   let tfirst = ta
   let wsum = 0
@@ -116,7 +116,7 @@ let last = 100
 let order = 1
 let fprev = 0
 let lprev = 0
-foreach g xmix.x0.gate xmix.x90.gate xmix.x180.gate xmix.x270.gate
+foreach g xmix.x0_gate xmix.x90_gate xmix.x180_gate xmix.x270_gate
   meas tran fr when v($g)=$&hv rise=1 td=$&ton
   meas tran ff when v($g)=$&hv fall=1 td=$&fr
   meas tran lr when v($g)=$&hv rise=last

@@ -32,7 +32,7 @@ ctpn tpn 0 10p
 
 * reltol 2e-3 holds the settled output to 0.02 % and Q/I to 0.05 % and 0.01 degrees against 1e-3 at ss_hot
 .option klu reltol=2e-3
-.save v(ifp) v(ifn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate) i(vdd)
+.save v(ifp) v(ifn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0_gate) i(vdd)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 * Fixed time grid: the step is a 32nd of a clk2x period (17.17 ps) and trtol 20 keeps the
 * truncation-error control from cutting it, so every clock and LO edge falls at the same place on
@@ -51,7 +51,7 @@ let idiff = v(xtop.ip) - v(xtop.in)
 let qdiff = v(xtop.qp) - v(xtop.qn)
 let iref = @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 let isup = -i(vdd)
-let lo0 = v(xtop.xmix.x0.gate)
+let lo0 = v(xtop.xmix.x0_gate)
 wrdata rx.dat out idiff qdiff iref isup lo0
 rusage all
 .endc

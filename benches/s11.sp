@@ -54,7 +54,7 @@ cw_lo270 lo270_pre 0 45f
 
 * reltol 2e-3 holds the settled output to 0.02 % and Q/I to 0.05 % and 0.01 degrees against 1e-3 at ss_hot
 .option klu reltol=2e-3
-.save v(pad) v(emf) v(xmix.x0.gate) @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+.save v(pad) v(emf) v(xmix.x0_gate) @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 * Fixed time grid of a 32nd of a clk2x period, as in rx.sp: with a 25 ps step the reflection
 * read 0.2 to 1.3 dB apart between runs of nearly the same circuit, and at ff_cold, 902 MHz its
 * window moved 0.023 against 25 ns earlier.
@@ -65,7 +65,7 @@ run
 let port = v(pad)
 let source = v(emf)
 let iref = @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
-let lo0 = v(xmix.x0.gate)
+let lo0 = v(xmix.x0_gate)
 wrdata s11.dat port source iref lo0
 rusage all
 .endc

@@ -26,7 +26,7 @@ ctpn tpn 0 10p
 
 * reltol 2e-3 holds the settled output to 0.02 % and Q/I to 0.05 % and 0.01 degrees against 1e-3 at ss_hot
 .option klu reltol=2e-3
-.save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate)
+.save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0_gate)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 * Fixed time grid of a 32nd of a clk2x period, as in rx.sp: the quadrature read here needs the four
 * LO phases to fall alike on the grid.
@@ -39,7 +39,7 @@ let idiff = v(xtop.ip) - v(xtop.in)
 let qdiff = v(xtop.qp) - v(xtop.qn)
 let iref = @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 let pins = v(tpp) - v(tpn)
-let lo0 = v(xtop.xmix.x0.gate)
+let lo0 = v(xtop.xmix.x0_gate)
 wrdata tpin.dat out idiff qdiff iref pins lo0
 rusage all
 .endc

@@ -55,7 +55,7 @@ ctpn tpn 0 10p
 * vntol 1e-4 saves 5 % of the session and moved nothing that the trim reads: at tt, sample 1, the
 * same codes, gain_db to 1e-4 dB and ir_db by 0.005 dB against the default.
 .option klu reltol=2e-3 vntol=1e-4
-.save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0.gate)
+.save v(ifp) v(ifn) v(tpp) v(tpn) v(xtop.ip) v(xtop.in) v(xtop.qp) v(xtop.qn) v(xtop.xmix.x0_gate)
 .save @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 * Fixed time grid of a 32nd of a clk2x period, as in rx.sp and for the reasons given there.
 .option trtol=20

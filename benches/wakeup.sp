@@ -75,12 +75,12 @@ if abs(supply - 1.89) < 1e-3
   end
 end
 
-save v(ifp) v(ifn) v(xtop.xmix.x0.gate) i(vdd) v(xtop.rf) v(xtop.xsum.vr06) v(xtop.xsum.mid_p)
+save v(ifp) v(ifn) v(xtop.xmix.x0_gate) i(vdd) v(xtop.rf) v(xtop.xsum.vr06) v(xtop.xsum.mid_p)
 save v(xtop.xtiai.vref) v(xtop.ip) v(xtop.in) @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 tran $&tstep $&tstop
 let out = v(ifp) - v(ifn)
 let isup = -i(vdd)
-let lo0 = v(xtop.xmix.x0.gate)
+let lo0 = v(xtop.xmix.x0_gate)
 let iref = @m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 let rf_cm = v(xtop.rf)
 let sum_ref = v(xtop.xsum.vr06)

@@ -7,7 +7,7 @@ of the plan added R-1 and R-2. The first landing (the whole receiver on the sche
 four corners) was read again with its waveforms and short runs at corners outside the
 locked set, which gave L-1 to L-8. Work on the trim after that gave T-1 to T-3. A reading of the
 corners landing with its own short runs gave M-1 to M-8, and a reading of the plan to close
-the corners gave P-1 to P-5. Each row gives the failing case, how bad it is, what was
+the corners gave P-1 to P-5. Drawing, checking and extracting the mixer core gave D-1 to D-4. Each row gives the failing case, how bad it is, what was
 changed, and the bench or run that now covers it. "Open" in the last column means the
 covering run is not built yet; such items stand in ``signoff/pending``.
 
@@ -352,3 +352,43 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - The trim prints gain_db once the wanted window passes its own checks. A failed image
        window drops only ir_db and ir_untrimmed_db, and a failed run A voids the job.
      - ``trim`` at every corner and sample
+   * - D-1
+     - The first drawing tied each switch row's dummy fingers to bb. Magic's netlist then
+       gave one dummy the row's whole bb diffusion (29.3 um2) besides the switch fingers'
+       own share, about 70 % more junction on bb than is drawn, and likewise 13.1 um2 more
+       on the switch-gate net at the pfet's drain-end dummy.
+     - wrong loads after extraction (a slower gate edge, more capacitance on bb)
+     - Every dummy's gate and outer strip are on its row's tap supply; the switch's and the
+       pfet's drain-end dummies are off devices in the schematic and in LVS. The areas now
+       add up to the drawing.
+     - ``signoff/mixcore.toml`` lvs; ``tests/test_layout.py``
+   * - D-2
+     - A bench that probes a net inside mixcore through the top level
+       (``v(xtop.xmix.x0.gate)``) finds no such vector on the extraction, whose flat
+       netlist names it x0_gate; tpin at ss_cold stopped on it.
+     - voided receiver runs
+     - Each switch gate is a net of mixcore's own level, x0_gate to x270_gate in the
+       schematic as in the extraction, and the benches and the trim probe those names.
+     - ``rx``, ``tpin``, ``trim``, ``s11``, ``wakeup``, ``blk_clkgen_pulses`` on the
+       extracted core at every corner
+   * - D-3
+     - Magic writes one MOSFET a finger: 140 against the schematic's 12. At about 0.15 %
+       of a whole-receiver run a MOSFET, that is some 20 % more CPU in rx, tpin, s11 and
+       the trim (about 60 CPU-minutes), more than the 50 left under the 400-minute budget
+       after the run of commit 0de445d.
+     - CI over its CPU budget
+     - ``tools/join_fingers.py`` joins the fingers that share four nets and a size into one
+       device with w summed and nf the count, and leaves out devices wholly on one supply
+       (20 MOSFETs); signoff matches that netlist to the schematic before every run.
+     - ``signoff/mixcore.toml`` pex and lvs; ``tests/test_layout.py``; ``.ci/run``'s CPU
+       total
+   * - D-4
+     - Each switch-gate net carries 27.7 fF of drawn wiring against the schematic's 15 fF
+       estimate, mostly from the pfet's own drain strips beside its source strips and the
+       gate wire over the tap column; lo_edge at ss_hot moved from 48.4 to 51.6 ps in a
+       design-time run.
+     - margin at layout (L-7)
+     - The bars that collect the strips are no wider than their vias, and the tap column
+       under the gate wire is li of one contact's width. The margin left is held by the row.
+     - ``blk_clkgen_pulses`` (lo_edge) on the extracted core at every corner;
+       ``blk_mixcore`` (switch_gate_edge)

@@ -5,6 +5,9 @@ worst value at each corner (every sample and every point of the row's `at` list 
 together), the limit, and the status that the run's own table gives the row. It judges
 nothing itself.
 Usage: python3 -m tools.results build/signoff/cuemix/spec
+       python3 -m tools.results build/signoff/cuemix/spec --against OLD/values.csv ROW ...
+The second form prints, for the rows named, the worst value at each corner in an older
+run beside the same in this one, and the change.
 """
 import argparse
 import csv
@@ -96,15 +99,38 @@ def trim_table(spec):
         print(f"| {log.parent.name.replace('_sample_', ', ')} | " + " | ".join(cells) + " |")
 
 
+def against_table(values, units, old, names):
+    """Each named row at each corner: the older run's worst, this run's worst, the change."""
+    known = {name: (low, high) for name, _, low, high, _ in rows()}
+    print("| row | corner | before | after | change | unit |")
+    print("|---|---|---|---|---|---|")
+    for name in names:
+        if name not in known:
+            raise SystemExit(f"no row {name} in the configuration")
+        low, high = known[name]
+        for corner in CORNERS:
+            if corner not in values.get(name, {}) or corner not in old.get(name, {}):
+                continue
+            a, b = worst(old[name][corner], low, high), worst(values[name][corner], low, high)
+            print(f"| {name} | {corner} | {a:.4g} | {b:.4g} | {b - a:+.3g} | {units.get(name, '')} |")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("spec", help="the run's spec folder, holding values.csv")
     ap.add_argument("--trim", action="store_true", help="the trim jobs' figures instead of the rows")
-    args = ap.parse_args()
+    ap.add_argument("--against", metavar="VALUES_CSV", help="an older run's values.csv")
+    ap.add_argument("names", nargs="*", help="rows to set beside the older run's (with --against)")
+    args = ap.parse_intermixed_args()
     if args.trim:
         trim_table(args.spec)
         return 0
     values, units = read_values(Path(args.spec) / "values.csv")
+    if args.against:
+        if not args.names:
+            raise SystemExit("--against needs the rows to compare")
+        against_table(values, units, read_values(args.against)[0], args.names)
+        return 0
     status = read_status(Path(args.spec) / "table.md")
     print("| row | limit | " + " | ".join(CORNERS) + " | unit | status in the run |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|")

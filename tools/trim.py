@@ -131,7 +131,7 @@ def columns(session):
     t = node("time")
     cols = {"out": node("ifp") - node("ifn"), "pins": node("tpp") - node("tpn"),
             "idiff": node("xtop.ip") - node("xtop.in"), "qdiff": node("xtop.qp") - node("xtop.qn"),
-            "iref": node("@m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]"), "lo0": node("xtop.xmix.x0.gate")}
+            "iref": node("@m.xtop.xbias.xn1.msky130_fd_pr__nfet_01v8[id]"), "lo0": node("xtop.xmix.x0_gate")}
     if any(len(v) != len(t) for v in cols.values()):
         raise MeasureError("the session's vectors differ in length")
     return t, cols

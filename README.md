@@ -394,6 +394,65 @@ commit e0cd66d, 124 CPU-minutes for the 42 runs):
 S11 in dB, schematic. On a 64th-period grid s11 at ss_hot, 902 MHz reads -10.509 dB against
 -10.543 dB on the 32nd (design-time runs, schematic, circuits of commit ba5b0a6) (1.5 times the CPU), so the 32nd stays (Design review row M-4).
 
+### Layout of mixcore
+
+![mixcore layout](doc/plots/mixcore_layout.png)
+
+The mixer switch quad and its final LO inverters are drawn by `layout/mixcore.py`, a short
+gdstk script (`make layout` writes `build/gds/mixcore.gds`; the picture is drawn from it by
+`make layout-plot`, `tools/plot_layout.py`). `signoff run signoff/mixcore.toml` finds it
+DRC-clean in KLayout's deck and Magic's full rules and LVS-matched against
+`cells/mixcore.spice` in netgen, and runs the block's own rows on the extracted netlist. The
+drawn area is 45.1 x 33.0 um, 1,488.6 um2 (signoff's `mixcore.area_um2`).
+
+- **Slices.** One cell, `mixslice`, holds a path: a substrate tap column, the switch, a tap
+  column, the inverter's nfet, an n-well tap, the inverter's pfet, another n-well tap, and the
+  RF node's bias resistor folded above the switch. The top cell places it four times as mirror
+  images, so the four paths are alike by construction: slices 0 and 180 (I and its
+  complement) face each other across the RF bus, and 90 and 270 below them, mirrored about
+  the supply rails.
+- **Fingers.** Every gate runs vertically at a 0.48 um pitch, L 0.15 um. The switch has 12
+  fingers of 10 um and the inverter's nfet 4 and pfet 13 fingers of 5 um, as in the
+  schematic. Each row has one dummy finger at each end, gate and outer strip on the supply of
+  the row's taps: the switch's two are off nfets from bb to vss, the pfet's drain-end one an
+  off pfet from the gate net to vdd (both in the schematic), and the others have all four
+  terminals on a supply. The switch's 6 rf strips are its inner ones and its 7 bb strips
+  include the ends, so the RF node carries the smaller junction. The switch gate is strapped
+  in poly at both ends of its fingers, each strap contacted on its inner ten fingers.
+- **RF bus.** A 2 um met3 bus runs vertically down the middle, the mirror line of the quad, so
+  each switch's rf bar reaches it over the same 1 um and the four RF paths are equal; nothing
+  else crosses it but the supply rails below it.
+- **Metal by net class.** li: device contacts, tap columns and the dummies' ties. met1:
+  source and drain strips, gate straps, each slice's gate wire from its inverter to both
+  switch straps, the lo_pre inputs, and the vss rail along the middle. met2: the rf, bb and
+  inverter-output bars that collect the strips (two vias a strip on the switch), and the vdd
+  rail over the vss rail. met3: the RF bus and each bb riser to its pin at the top or bottom
+  edge. Pins: rf on the bus, bb0 to bb270 on met3, lo0_pre to lo270_pre on met1 at the outer
+  edges, vss on met1 and vdd on met2.
+
+**Extraction.** Capacitance only (`parasitics = "c"`). Magic's netlist holds one MOSFET a
+finger, 140 in all, against 12 devices in the schematic; every bench would evaluate each one.
+`tools/join_fingers.py` joins the fingers that share four nets and a size into one device
+(w the sum, nf the count, the source and drain areas and perimeters summed) and leaves out
+devices whose four terminals are all on one supply: 20 MOSFETs and the 8 resistor halves,
+with Magic's capacitors unchanged. `make layout` writes it, and both configurations name it
+(`extracted`), so signoff matches it to the schematic before any bench runs. The joined
+devices have the schematic's form (w=120 nf=12), so the kit's models and mismatch treat them
+as they treated the schematic. The block bench at ss_hot on Magic's own netlist and on the
+joined one gave 21.13 and 21.05 ohm and a gate edge of 42.51 and 42.93 ps (design-time runs).
+
+Magic's wiring capacitance (not counting the devices' own): the RF node 99.5 fF, of which
+21.1 fF goes to each bb port, mostly between the switches' neighbouring rf and bb strips along
+their 10 um fingers; each switch-gate net 27.7 fF (13.0 fF to vdd and 9.0 fF to vss, from the
+inverter's own strips and the gate wire over the tap); each bb port 27.6 fF. The schematic
+had estimated 25, 15 and 20 fF. The block's own rows (signoff/mixcore.toml, extracted,
+design-time run of the configuration):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|---|
+| switch_on_resistance | <= 25 | 12.77 | 21.05 | 17.63 | 6.14 | ohm |
+| switch_gate_edge (lo_pre from 50 ohm, 40 ps edges) | <= 60 | 37.96 | 42.93 | 44.14 | 34.13 | ps |
+
 ### CPU time
 
 The receiver benches start settled, so each run simulates only what it reads: the settling
@@ -471,17 +530,19 @@ crossed corners (about two CPU-hours), and `make tia-spread` runs the TIA on 30 
 
 The other tools are ngspice 45 with KLU and its shared library (the trim drives one session
 through it; `.ci/run` installs Debian's libngspice0 where it is missing), the SKY130 kit under
-`$PDK_ROOT`, and Python 3 with NumPy, pytest and matplotlib (`requirements.txt`, which `make`
-installs; matplotlib only draws `doc/plots`).
+`$PDK_ROOT`, and Python 3 with NumPy, pytest, matplotlib and gdstk (`requirements.txt`, which
+`make` installs; matplotlib only draws `doc/plots`, gdstk writes and reads mixcore's GDS).
+signoff runs Magic, netgen and KLayout itself for mixcore's DRC, LVS and extraction.
 
 ## Layout of the repository
 
 | folder | what it holds |
 |---|---|
 | `cells/` | one subcircuit a block: bias, rfin, clkgen, mixcore, tia, vm, sumtia, tbuf, ctrl |
+| `layout/` | `mixcore.py`, the gdstk script that draws the mixer quad and its final LO inverters |
 | `top/` | the top level `cuemix`, and the reset state that settled benches start from |
 | `benches/` | ngspice decks: the sign-off benches, the blocks' own benches (`blk_*`), the clk2x and code-pin sources they share, and `crossed.toml` for the crossed corners |
 | `tools/` | sizing tables, the shared DFT and loop-gain routines, the trim, bench post-processing, the results and CPU tables |
 | `tests/` | tests of the measurement code; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`cuemix.toml` for the receiver, `mixcore.toml` for the drawn mixer core), the locked limits and the pending list |
 | `doc/` | design review, design failures, plots |

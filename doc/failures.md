@@ -345,3 +345,18 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: the first set of en-low ties, in every analog block (sumtia, tbuf, the TIAs and the vector modulator), made the whole-receiver runs 8.3 % slower (a 120 ns trim deck at tt, with the wake-up devices).
 - Cause: every MOSFET costs about 0.15 % of a whole-receiver run, whatever it does.
 - Fix: operating points at the four corners with each group of ties left out: only the vector modulator's bias-line, pair-source and cascode ties are needed for a direct solve at gmin 1e-15 (21 devices); the others are gone, and the lift divider uses res_high_po in place of res_xhigh_po, which the kit's models handle badly in ngspice.
+
+## mixcore layout: dummies on the baseband net doubled its junction area
+- Failed: the first drawing tied each switch row's dummy fingers, gate and outer strip, to bb (a shorted dummy). Magic's extraction then gave one dummy the whole bb diffusion area of the row (as = 29.3 um2, perimeter 186 um) on top of the share that each switch finger already carries (19.8 um2): some 70 % more junction on bb than is drawn, and the same on the switch-gate net at the pfet's drain-end dummy (13.1 um2 more).
+- Cause: a device whose source and drain are one net takes the net's whole area in Magic's netlist, while the other devices on the net keep their own shares.
+- Fix: every dummy's gate and outer strip sit on the supply of the row's taps (vss beside the nfets, vdd beside the pfet), joined to the tap in li. The switch's dummies are off devices from bb to vss and the pfet's drain-end dummy one from the gate net to vdd; both are in the schematic (xdsw, xdip) and in LVS. The dummies on a supply at the other row ends have all four terminals on it and drop out. The areas now add up to what is drawn (bb: 19.8 um2 on the switch and 3.3 on its dummies).
+
+## mixcore layout: first DRC and LVS
+- Failed: the first script gave 52 met1 spacing errors, 182 poly contacts too near p diffusion, 8 mcon enclosures, and an LVS mismatch with each switch gate on no net of the inverter.
+- Cause: the lower gate strap's met1 was placed as if above the row (0.07 um from the source and drain met1); the pfet's poly contacts kept the nfet's 0.19 um from diffusion where licon.9 with psdm.5a asks 0.235 um; the n-well taps' met1 pads were 0.045 um round their mcon; the met1 from the strap to the gate wire began beyond the strap's last contact.
+- Fix: the strap takes its side (`down`), p rows keep 0.155 um from diffusion to the poly head (as the kit's own device generator draws them), the pads are 0.29 um wide, and the gate wire's met1 starts over the strap. DRC clean and LVS matched since (signoff/mixcore.toml).
+
+## mixcore layout: probes of the switch gate lost after extraction
+- Failed: tpin at ss_cold on the extracted mixcore stopped with "no such vector lo0": `v(xtop.xmix.x0.gate)` did not exist.
+- Cause: Magic's flat netlist names the net x0_gate. signoff maps a schematic probe onto the extraction where the deck places the cell itself (blk_clkgen_pulses, s11), not inside the top level that a deck includes.
+- Fix: each switch gate is a port of the slice and a net of mixcore's own level, named x0_gate to x270_gate as in the extraction, and every bench and the trim probe that name.
