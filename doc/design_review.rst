@@ -178,8 +178,9 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - margin at layout
      - Larger final inverter and pre-driver, and the LO line on the testbench: 47.6 ps at
        ss_hot, 48.1 to 48.3 ps with mismatch. The spacing with mismatch (up to 1.6 degrees)
-       is left to the phase code, whose room the trim prints.
-     - ``blk_clkgen_pulses``; ``trim.pcode_room``
+       is left to the phase code, whose room the trim prints. With the drawn gate wiring
+       (extracted mixcore): 51.5 ps at ss_hot in the CI run of commit a2d3120 (D-4).
+     - ``blk_clkgen_pulses`` on the extracted mixcore; ``trim.pcode_room``
    * - L-8
      - CI took 6,990 s of 7,200 s on 8 cores; a 2-core machine would need about 6 hours.
      - CI cannot land on a 2-core machine
@@ -299,7 +300,9 @@ covering run is not built yet; such items stand in ``signoff/pending``.
      - margin at layout
      - ``make crossed`` runs s11 at 902, 915 and 928 MHz at all 14 crossings: every one
        meets -8 dB, the worst -10.27 dB at fs, 85 C, resistors high, 928 MHz.
-     - ``benches/crossed.toml``; s11 with the extracted mixer (open)
+     - ``benches/crossed.toml`` (run on the schematic's mixcore, not again since); s11 with
+       the extracted mixer at every corner: -9.82 dB at worst (ss_hot, 928 MHz, CI run of
+       commit a2d3120)
    * - M-8
      - The trim's run A read its Q-only window about 0.8 % short of its settled value, the
        size of a trimmed image, and PWL pins shifted the fixed grid's phase.
@@ -381,12 +384,12 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        device with w summed and nf the count, and leaves out devices wholly on one supply
        (20 MOSFETs); signoff matches that netlist to the schematic before every run.
      - ``signoff/mixcore.toml`` pex and lvs; ``tests/test_layout.py``; ``.ci/run``'s CPU
-       total
+       total (368.8 minutes in the run of commit a2d3120)
    * - D-4
      - Each switch-gate net carries 27.7 fF of drawn wiring against the schematic's 15 fF
        estimate, mostly from the pfet's own drain strips beside its source strips and the
-       gate wire over the tap column; lo_edge at ss_hot moved from 48.4 to 51.6 ps in a
-       design-time run.
+       gate wire over the tap column; lo_edge at ss_hot moved from 48.4 to 51.5 ps (CI runs
+       of commits 0de445d and a2d3120), and by 2.0 to 4.1 ps at the other corners.
      - margin at layout (L-7)
      - The bars that collect the strips are no wider than their vias, and the tap column
        under the gate wire is li of one contact's width. The margin left is held by the row.

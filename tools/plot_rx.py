@@ -17,7 +17,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("run", help="the rx run folder, holding rx.dat")
     ap.add_argument("--out", default="doc/plots/rx_tt.png")
-    ap.add_argument("--title", default="rx at tt, schematic")
+    ap.add_argument("--title", default="rx at tt, schematic with mixcore extracted")
     args = ap.parse_args()
     t, cols = rx.load(Path(args.run) / "rx.dat", NAMES)
     fig, axes = plt.subplots(2, 1, figsize=(8, 5), sharex=True)

@@ -7,7 +7,7 @@ nothing itself.
 Usage: python3 -m tools.results build/signoff/cuemix/spec
        python3 -m tools.results build/signoff/cuemix/spec --against OLD/values.csv ROW ...
 The second form prints, for the rows named, the worst value at each corner in an older
-run beside the same in this one, and the change.
+run and in this one, as "older / this".
 """
 import argparse
 import csv
@@ -100,19 +100,22 @@ def trim_table(spec):
 
 
 def against_table(values, units, old, names):
-    """Each named row at each corner: the older run's worst, this run's worst, the change."""
+    """Each named row: at each corner, the older run's worst and this run's worst."""
     known = {name: (low, high) for name, _, low, high, _ in rows()}
-    print("| row | corner | before | after | change | unit |")
-    print("|---|---|---|---|---|---|")
+    print("| row | unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
     for name in names:
         if name not in known:
             raise SystemExit(f"no row {name} in the configuration")
         low, high = known[name]
+        cells = []
         for corner in CORNERS:
-            if corner not in values.get(name, {}) or corner not in old.get(name, {}):
-                continue
-            a, b = worst(old[name][corner], low, high), worst(values[name][corner], low, high)
-            print(f"| {name} | {corner} | {a:.4g} | {b:.4g} | {b - a:+.3g} | {units.get(name, '')} |")
+            if corner in values.get(name, {}) and corner in old.get(name, {}):
+                a, b = worst(old[name][corner], low, high), worst(values[name][corner], low, high)
+                cells.append(f"{a:.4g} / {b:.4g}")
+            else:
+                cells.append("-")
+        print(f"| {name} | {units.get(name, '')} | " + " | ".join(cells) + " |")
 
 
 def main():

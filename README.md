@@ -32,31 +32,34 @@ production trim sets the gain and phase codes from what a tester sees at the tes
 
 ## Results
 
-All figures are from the **schematic** (no layout is extracted yet). The tables come from
-one whole run of `.ci/run` on a clean clone of commit b8d8761 with shared/ beside it and an
-empty HOME, made on 2026-12-21 (tests 141 passed; SIGNOFF OPEN, every failing item in
-`signoff/pending`; 2,980 s of wall time and 355.3 CPU-minutes on 8 cores), written out by
-`python3 -m tools.results build/signoff/cuemix/spec` and its `--trim` option. Each corner's
-column is the worst value over its samples and its `at` points; a dash is a row that the run
-did not measure (not built yet, or no value, as listed in `signoff/pending`). The tool writes
-dashes for a row with any run missing, so the two off_point rows were filled in from the
-wakeup runs' logs.
+All figures are from the **schematic of every block but mixcore, which every bench simulates
+as extracted from its layout** (Magic's capacitance, see Layout of mixcore). signoff's own
+status words read "on the schematic" because the configuration is of kind models; the
+mixcore rows of `signoff/mixcore.toml` say "layout". The tables come from one whole run of
+`.ci/run` on a clean clone of commit a2d3120 with shared/ beside it and an empty HOME, made
+on 2026-12-22 (tests 149 passed; cuemix SIGNOFF OPEN, every failing item in
+`signoff/pending`; mixcore SIGNOFF PASS; 3,170 s of wall time and 368.8 CPU-minutes on 8
+cores), written out by `python3 -m tools.results build/signoff/cuemix/spec` and its `--trim`
+option. Each corner's column is the worst value over its samples and its `at` points; a dash
+is a row that the run did not measure (not built yet, or no value, as listed in
+`signoff/pending`). The schematic-only figures before the layout, from the run of commit
+0de445d, stand beside these in Layout of mixcore.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit | status in the run |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | >= 18 | 23.63 | 22.18 | 23.11 | 24.51 | dB | met on the schematic |
-| image_rejection | >= 36 | 58.99 | 53.84 | 52.34 | 55.52 | dB | met on the schematic |
-| image_rejection_untrimmed | printed (stretch) | 27.6 | 19.65 | 21.68 | 28 | dB | measured on the schematic (stretch) |
-| s11 | <= -8 | -12.44 | -10.22 | -11.24 | -11.91 | dB | met on the schematic |
+| conversion_gain | >= 18 | 23.56 | 22.12 | 23.02 | 24.52 | dB | met on the schematic |
+| image_rejection | >= 36 | 47.52 | 41.43 | 43.97 | 55.37 | dB | met on the schematic |
+| image_rejection_untrimmed | printed (stretch) | 30.77 | 20.71 | 22.9 | 24.21 | dB | measured on the schematic (stretch) |
+| s11 | <= -8 | -11.87 | -9.824 | -10.79 | -11.66 | dB | met on the schematic |
 | oob_iip3 | >= 8 | - | - | - | - |  | not measured |
-| power | <= 20 | 17 | - | - | - | mW | met on the schematic |
-| test_pin | >= -1, <= 1 | -0.02877 | -0.05256 | -0.05393 | -0.01512 | dB | met on the schematic |
+| power | <= 20 | 17.29 | - | - | - | mW | met on the schematic |
+| test_pin | >= -1, <= 1 | -0.02878 | -0.05256 | -0.0539 | -0.01512 | dB | met on the schematic |
 | model_agreement | >= -1, <= 1 | - | - | - | - |  | not measured |
-| noise_figure | <= 9 (stretch) | 34.01 | 33.5 | 33.11 | 34.41 | dB | missed on the schematic (stretch) |
+| noise_figure | <= 9 (stretch) | 34 | 33.5 | 33.1 | 34.39 | dB | missed on the schematic (stretch) |
 | blocker_desense | >= 0 (stretch) | - | - | - | - |  | not measured (stretch) |
-| function_tt | >= 36 | 44.49 | - | - | - | dB | met on the schematic |
-| function | >= 10 | 58.99 | 53.84 | 52.34 | 55.52 | dB | met on the schematic |
-| tia_phase_margin | >= 45 | 76.59 | 80.12 | 88.44 | 72.5 | deg | met on the schematic |
+| function_tt | >= 36 | 44.52 | - | - | - | dB | met on the schematic |
+| function | >= 10 | 47.52 | 41.43 | 43.97 | 55.37 | dB | met on the schematic |
+| tia_phase_margin | >= 45 | 76.59 | 80.13 | 88.45 | 72.51 | deg | met on the schematic |
 | tia_cm_phase_margin | >= 45 | 70.74 | 72.8 | 75.5 | 68.77 | deg | met on the schematic |
 | sum_phase_margin | >= 45 | 92.02 | 93.74 | 95.13 | 90.69 | deg | met on the schematic |
 | sum_cm_phase_margin | >= 45 | 65.5 | 64.35 | 65.32 | 66.56 | deg | met on the schematic |
@@ -67,14 +70,14 @@ wakeup runs' logs.
 | flow_setup_slack | >= 0 | - | - | - | - |  | not measured |
 | flow_hold_slack | >= 0 | - | - | - | - |  | not measured |
 | flow_violations | <= 0 | - | - | - | - |  | not measured |
-| lo_width_0 | >= 23.5, <= 26.5 | 25.25 | 24.57 | 25.46 | 25.12 | % | met on the schematic |
-| lo_width_90 | >= 23.5, <= 26.5 | 25.22 | 24.55 | 25.42 | 25.1 | % | met on the schematic |
-| lo_width_180 | >= 23.5, <= 26.5 | 25.25 | 24.6 | 25.5 | 25.13 | % | met on the schematic |
-| lo_width_270 | >= 23.5, <= 26.5 | 25.25 | 24.61 | 25.5 | 25.12 | % | met on the schematic |
-| lo_spacing | <= 0.5 | 0.02398 | 0.1024 | 0.09249 | 0.01309 | deg | met on the schematic |
-| lo_runt | <= 0.3 | 0.002285 | 0.007216 | 0.002939 | 0.002785 | V | met on the schematic |
-| lo_edge | <= 60 | 40.26 | 48.43 | 44.41 | 35 | ps | met on the schematic |
-| quadrature | >= 88, <= 92 | 89.99 | 89.96 | 89.95 | 89.98 | deg | met on the schematic |
+| lo_width_0 | >= 23.5, <= 26.5 | 25.35 | 24.69 | 25.59 | 25.21 | % | met on the schematic |
+| lo_width_90 | >= 23.5, <= 26.5 | 25.32 | 24.66 | 25.54 | 25.18 | % | met on the schematic |
+| lo_width_180 | >= 23.5, <= 26.5 | 25.36 | 24.71 | 25.62 | 25.21 | % | met on the schematic |
+| lo_width_270 | >= 23.5, <= 26.5 | 25.36 | 24.72 | 25.62 | 25.21 | % | met on the schematic |
+| lo_spacing | <= 0.5 | 0.02564 | 0.1045 | 0.09384 | 0.02057 | deg | met on the schematic |
+| lo_runt | <= 0.3 | 0.001876 | 0.01317 | 0.003062 | 0.002151 | V | met on the schematic |
+| lo_edge | <= 60 | 43.13 | 51.5 | 48.55 | 37 | ps | met on the schematic |
+| quadrature | >= 88, <= 92 | 90 | 89.96 | 89.93 | 89.98 | deg | met on the schematic |
 | tia_input_impedance | >= 195.5, <= 264.5 | 230.5 | 263.2 | 250.9 | 197.6 | ohm | met on the schematic |
 | tia_input_phase | >= -15, <= 15 | -4.961 | -6.907 | -7.259 | -3.583 | deg | met on the schematic |
 | tia_gain | >= 18, <= 23 | 20 | 20.16 | 20.03 | 19.52 | dB | met on the schematic |
@@ -96,42 +99,50 @@ wakeup runs' logs.
 | tia_input_impedance_hot_low_supply | >= 195.5, <= 264.5 | - | - | - | 208.3 | ohm | met on the schematic |
 | tia_input_phase_hot_low_supply | >= -15, <= 15 | - | - | - | -3.001 | deg | met on the schematic |
 | off_current | <= 50 | 18.39 | 15.41 | 16.29 | 22.49 | uA | met on the schematic |
-| off_current_clocked | <= 50 | 18.42 | 15.44 | 16.32 | 22.52 | uA | met on the schematic |
-| off_point_current | <= 1 | 0.0004794 | 0.0004579 | 0.0004441 | 0.0005175 | uA | met on the schematic |
+| off_current_clocked | <= 50 | 18.42 | 15.45 | 16.32 | 22.52 | uA | met on the schematic |
+| off_point_current | <= 1 | 0.0004875 | 0.0004652 | 0.0004515 | 0.0005257 | uA | met on the schematic |
 | off_point_nodes | <= 10 | 0.0002446 | 0.0003139 | 0.0002524 | 0.0001812 | mV | met on the schematic |
 
 The trim's jobs in the same run (image rejection after trim, with the sign-off's two mismatch
-samples). All eight meet the 50 dB aimed at, from 52.3 dB (ss_cold, sample 1) to 61.5 dB (tt,
-sample 2), where the run of commit 6b71644 gave 39.8 to 58.4 dB. The I and Q paths now match
-better (the TIA gain sigma fell from 0.075 to 0.051 dB), and run A's windows are closer to
-their settled values. The gain codes span 16 to 85 of 0 to 127, and the phase code keeps at
-least 60 steps of room. Every job extrapolated both of run A's parts (`split_extrapolated`),
-and seven of the eight trimmed images (`image_extrapolated`); the other had settled. The
-mismatch draws are not those of the earlier runs below, because devices added or removed in
-the blocks move every later device's draw.
+samples), on the extracted mixcore. All eight meet the 36 dB limit, from 41.4 dB (ss_hot,
+sample 2) to 57.6 dB (ff_cold, sample 1); five are under the 50 dB aimed at, where all eight
+of the run of commit 0de445d, on the schematic's mixcore, gave 52.3 to 61.5 dB. The layout
+does not cause the drop: without mismatch a trim at tt gave 49.31 dB on the schematic's
+mixcore (commit 0de445d) and 49.34 dB on the extraction, with the same codes and the same
+untrimmed 30.95 dB (design-time runs side by side). The extracted mixcore lists its devices
+differently, so every later device's mismatch draw changed, and the untrimmed figures moved
+by -4.9 to +9.1 dB with them (Design failures). The gain codes span 21 to 97 of 0 to 127, and
+the phase code keeps at least 52 steps of room. Every job extrapolated both of run A's parts
+(`split_extrapolated`) and its trimmed image (`image_extrapolated`).
 
 | corner, sample | ir_db | ir_untrimmed_db | gain_db | gcode | pcode | pcode_room | c_over_r | split_extrapolated | image_extrapolated | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold, 1 | 60.5406 | 29.1487 | 24.6244 | 82 | 3 | 60 | 0.930664 | 2 | 1 | 2016.68 |
-| ff_cold, 2 | 55.5157 | 28 | 24.511 | 85 | 2 | 61 | 0.922038 | 2 | 0 | 1981.98 |
-| ss_cold, 1 | 52.3449 | 21.6833 | 23.1348 | 25 | 1 | 62 | 1.17743 | 2 | 1 | 1708.63 |
-| ss_cold, 2 | 57.5098 | 21.9132 | 23.1134 | 26 | -1 | 63 | 1.17304 | 2 | 1 | 1722.94 |
-| ss_hot, 1 | 53.8662 | 19.6477 | 22.256 | 16 | -2 | 62 | 1.23029 | 2 | 1 | 1676.96 |
-| ss_hot, 2 | 53.8444 | 19.7348 | 22.1764 | 16 | 0 | 63 | 1.22814 | 2 | 1 | 1694.42 |
-| tt, 1 | 58.9876 | 27.6019 | 23.6797 | 44 | 2 | 61 | 1.08503 | 2 | 1 | 1722.24 |
-| tt, 2 | 61.4856 | 28.3619 | 23.63 | 45 | 2 | 61 | 1.07768 | 2 | 1 | 1702.55 |
+| ff_cold, 1 | 57.5864 | 24.214 | 24.8482 | 97 | -6 | 58 | 0.882315 | 2 | 1 | 1938.8 |
+| ff_cold, 2 | 55.3683 | 26.4894 | 24.5184 | 89 | 1 | 62 | 0.907805 | 2 | 1 | 1942.32 |
+| ss_cold, 1 | 46.169 | 25.3686 | 23.314 | 38 | -12 | 52 | 1.10964 | 2 | 1 | 1703.03 |
+| ss_cold, 2 | 43.9733 | 22.9002 | 23.0173 | 30 | -1 | 63 | 1.1516 | 2 | 1 | 1699.52 |
+| ss_hot, 1 | 44.7311 | 22.5132 | 22.4397 | 29 | -11 | 53 | 1.15766 | 2 | 1 | 1646.55 |
+| ss_hot, 2 | 41.4285 | 20.7149 | 22.1196 | 21 | -2 | 62 | 1.19925 | 2 | 1 | 1664.07 |
+| tt, 1 | 47.5167 | 36.7358 | 23.8544 | 57 | -5 | 59 | 1.02673 | 2 | 1 | 1737.58 |
+| tt, 2 | 52.4842 | 30.7672 | 23.5615 | 50 | 0 | 63 | 1.05762 | 2 | 1 | 1718.71 |
+
+The jobs of the run of commit 0de445d (schematic mixcore, other draws) for comparison:
+ff_cold 60.5 and 55.5 dB, ss_cold 52.3 and 57.5, ss_hot 53.9 and 53.8, tt 59.0 and 61.5.
 
 The planted fault `tia_miller_dropped` (the TIA's Miller capacitors left out) passes in the
-same run: under it tia_phase_margin fails at every corner (loops on a patched copy).
+same run: under it tia_phase_margin fails at every corner (loops on a patched copy). So does
+`mixcore_gate_contact` in `signoff/mixcore.toml` (the switch's gate straps left unjoined to
+its gate wire): LVS fails on the patched layout.
 
 rx sets the codes (54, 0) by hand. In the same run it reads 44.5 dB at tt with a gain of
-23.77 dB and 17.0 mW; its image, read four times from 154 ns, had settled and was read
-directly.
+23.70 dB and 17.29 mW (17.0 mW before the layout: each switch-gate net carries some 13 fF
+more, drawn wiring and the pfet's drain-end dummy, about 0.15 mW at the LO rate; the rest was
+not taken apart); its image, read four times from 154 ns, had settled and was read directly.
 
 ![rx at tt](doc/plots/rx_tt.png)
 
 `doc/plots/rx_tt.png`: the IF output and the two TIA outputs of rx at tt in the same CI run
-(schematic, codes 54 and 0, fixed time grid), drawn by `tools/plot_rx.py`; the shaded spans
+(schematic with mixcore extracted, codes 54 and 0, fixed time grid), drawn by `tools/plot_rx.py`; the shaded spans
 are the image readings and the wanted window.
 
 Every receiver bench (rx, s11, tpin, trim) starts from the operating point with en high and
@@ -148,12 +159,12 @@ every LO period through a window or the reference is not settled (DR-8), or wher
 directly differs from the same window 25 ns earlier by more than a tenth of the smallest tone
 read from that window. rx reads the image first and the wanted after the tone change. The
 quadrature row reads tpin, which drives the wanted tone in test mode at every corner without
-mismatch: 89.95 to 89.99 degrees. tpin reads one window from 124 ns, within 0.005 dB and 0.02
+mismatch: 89.93 to 90.00 degrees. tpin reads one window from 124 ns, within 0.005 dB and 0.02
 degrees of a window at 354 ns at ss_hot and ss_cold (design-time runs of 556 ns). s11 reads
 the reflection over 100 ns from 50 ns after the LO starts. It still improves slowly by then
 (0.1 to 0.31 dB between windows at 50 and 100 ns, the same way at every corner and frequency
-in the run of commit 6b71644), so the figure is a little high, and the worst (-10.22 dB at
-ss_hot) keeps 2.2 dB from the limit.
+in the run of commit 6b71644), so the figure is a little high, and the worst (-9.82 dB at
+ss_hot, 928 MHz, with the extracted mixer) keeps 1.8 dB from the limit.
 
 ### Image rejection after trim
 
@@ -278,9 +289,9 @@ windows still differ by more than 0.2 %, the end does not count as settled and t
 the time only as a lower bound (`wake_at_least_us`), which fails the row.
 
 In the CI run behind the Results the supply current with en low is 18.39, 15.41, 16.29 and
-22.49 uA at tt, ss_hot, ss_cold and ff_cold with clk2x stopped, and 18.42, 15.44, 16.32 and
+22.49 uA at tt, ss_hot, ss_cold and ff_cold with clk2x stopped, and 18.42, 15.45, 16.32 and
 22.52 uA with it running (12.07 to 17.59 uA in the run of commit 6b71644, before the lift
-dividers). The two en-low points converge directly at every corner and agree to 0.52 nA and
+dividers). The two en-low points converge directly at every corner and agree to 0.53 nA and
 0.31 uV over the 103 nodes; at -40 C they did not converge before the ties. The LO starts 46.8
 to 47.0 ns after en, and the wake-up time is 0.20, 0.22, 0.235 and 0.155 us (limit 1 us),
 against 0.215, 0.345, 0.405 and 0.185 us in the run of commit 6b71644.
@@ -337,7 +348,11 @@ one bench and corner at a time, on earlier circuits; the "now" column from one w
 that configuration on the circuits of commit 586e594 (schematic; SIGNOFF FAIL on the three
 rows below, 16 of 19 items passed). It was not run again after the two reference capacitors
 of the wake-up fix changed: they sit on common-mode reference nodes, which these DC and
-balanced AC benches do not move.
+balanced AC benches do not move. Nor was it run with mixcore extracted, which `make crossed`
+now simulates: its S11 and switch-gate edges are the schematic mixcore's, with estimated wire
+loads. On the locked corners the extraction moved S11 by up to 0.57 dB and the edge by up to
+4.1 ps (Layout of mixcore); the crossings' worst, -10.27 dB and 47.6 ps, leave room for such
+moves, but that is not shown by a run.
 
 | crossing | supply, temperature | what missed first | now |
 |---|---|---|---|
@@ -418,7 +433,9 @@ drawn area is 45.1 x 33.0 um, 1,488.6 um2 (signoff's `mixcore.area_um2`).
   off pfet from the gate net to vdd (both in the schematic), and the others have all four
   terminals on a supply. The switch's 6 rf strips are its inner ones and its 7 bb strips
   include the ends, so the RF node carries the smaller junction. The switch gate is strapped
-  in poly at both ends of its fingers, each strap contacted on its inner ten fingers.
+  in poly at both ends of its fingers, each strap contacted on its inner ten fingers, which
+  makes the fingers' distributed poly resistance a quarter of a one-ended strap's (a
+  capacitance-only extraction does not see it).
 - **RF bus.** A 2 um met3 bus runs vertically down the middle, the mirror line of the quad, so
   each switch's rf bar reaches it over the same 1 um and the four RF paths are equal; nothing
   else crosses it but the supply rails below it.
@@ -437,21 +454,51 @@ finger, 140 in all, against 12 devices in the schematic; every bench would evalu
 devices whose four terminals are all on one supply: 20 MOSFETs and the 8 resistor halves,
 with Magic's capacitors unchanged. `make layout` writes it, and both configurations name it
 (`extracted`), so signoff matches it to the schematic before any bench runs. The joined
-devices have the schematic's form (w=120 nf=12), so the kit's models and mismatch treat them
-as they treated the schematic. The block bench at ss_hot on Magic's own netlist and on the
+devices take the form in which the schematic's were simulated (w=120 nf=12). The block bench at ss_hot on Magic's own netlist and on the
 joined one gave 21.13 and 21.05 ohm and a gate edge of 42.51 and 42.93 ps (design-time runs).
+A nominal trim job at tt took 1,253 CPU-s on the extraction and 1,224 CPU-s on the schematic's
+mixcore, run side by side (2.4 % more).
 
 Magic's wiring capacitance (not counting the devices' own): the RF node 99.5 fF, of which
 21.1 fF goes to each bb port, mostly between the switches' neighbouring rf and bb strips along
 their 10 um fingers; each switch-gate net 27.7 fF (13.0 fF to vdd and 9.0 fF to vss, from the
 inverter's own strips and the gate wire over the tap); each bb port 27.6 fF. The schematic
-had estimated 25, 15 and 20 fF. The block's own rows (signoff/mixcore.toml, extracted,
-design-time run of the configuration):
+had estimated 25, 15 and 20 fF. The block's own rows (`signoff/mixcore.toml` on the
+extraction, `benches/blk_mixcore.sp`, in the CI run of commit a2d3120; SIGNOFF PASS):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
 | switch_on_resistance | <= 25 | 12.77 | 21.05 | 17.63 | 6.14 | ohm |
 | switch_gate_edge (lo_pre from 50 ohm, 40 ps edges) | <= 60 | 37.96 | 42.93 | 44.14 | 34.13 | ps |
+
+**The receiver before and after.** Every bench that holds mixcore (rx, s11, tpin, the trim,
+the wake-up bench, blk_clkgen_pulses and the others) simulates the extraction. Each cell below
+is the worst value at the corner in the CI run of commit 0de445d, schematic with the
+estimated wire loads, then in the CI run of commit a2d3120, extracted:
+
+| row | unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| conversion_gain | dB | 23.63 / 23.56 | 22.18 / 22.12 | 23.11 / 23.02 | 24.51 / 24.52 |
+| image_rejection | dB | 58.99 / 47.52 | 53.84 / 41.43 | 52.34 / 43.97 | 55.52 / 55.37 |
+| image_rejection_untrimmed | dB | 27.6 / 30.77 | 19.65 / 20.71 | 21.68 / 22.9 | 28 / 24.21 |
+| s11 | dB | -12.44 / -11.87 | -10.22 / -9.824 | -11.24 / -10.79 | -11.91 / -11.66 |
+| power | mW | 17 / 17.29 | - | - | - |
+| test_pin | dB | -0.02877 / -0.02878 | -0.05256 / -0.05256 | -0.05393 / -0.0539 | -0.01512 / -0.01512 |
+| function_tt | dB | 44.49 / 44.52 | - | - | - |
+| quadrature | deg | 89.99 / 90 | 89.96 / 89.96 | 89.95 / 89.93 | 89.98 / 89.98 |
+| lo_width_0 | % | 25.25 / 25.35 | 24.57 / 24.69 | 25.46 / 25.59 | 25.12 / 25.21 |
+| lo_spacing | deg | 0.02398 / 0.02564 | 0.1024 / 0.1045 | 0.09249 / 0.09384 | 0.01309 / 0.02057 |
+| lo_runt | V | 0.002285 / 0.001876 | 0.007216 / 0.01317 | 0.002939 / 0.003062 | 0.002785 / 0.002151 |
+| lo_edge | ps | 40.26 / 43.13 | 48.43 / 51.5 | 44.41 / 48.55 | 35 / 37 |
+| wake_time | us | 0.2 / 0.2 | 0.22 / 0.22 | 0.235 / 0.235 | 0.155 / 0.155 |
+| off_current | uA | 18.39 / 18.39 | 15.41 / 15.41 | 16.29 / 16.29 | 22.49 / 22.49 |
+
+Every row met before is met after. The moves of more than 0.5 dB or 2 ps are taken apart in
+Design failures: lo_edge (2.0 to 4.1 ps, the gate nets' drawn wiring), S11 at tt (0.57 dB,
+the RF node's drawn capacitance) and the image rejection after trim (the mismatch draws; a
+nominal trim at tt moved 0.03 dB). The rows of blk_tia_zin, blk_sum_cr, blk_vm_law and
+startup, which do not hold mixcore, gave the same figures to the last digit; op's headroom
+and the loops' phase margins, whose decks hold it, moved by 0.013 % at most.
 
 ### CPU time
 
@@ -467,23 +514,31 @@ which saved 5 % and moved its figures by 0.005 dB at most (two design-time trim 
 sample 1, schematic, on the circuits of commit bd228f9). The loops bench sweeps 10 points a
 decade.
 
-The budget of 400 CPU-minutes for the whole of `.ci/run` is met. The run behind the Results
-used 355.3 CPU-minutes (user and system, from `times`) and 2,980 s of wall time on 8 cores,
-against 478.0 and 4,176 s in the run of commit 6b71644. A second whole run, of commit 0de445d
-(a shared input check in the tone measurements, documents), gave every figure of the Results
-again to the printed digit in 350.3 CPU-minutes and 2,913 s. By ngspice's own analysis times
-(`python3 -m tools.cpu`):
+The budget of 400 CPU-minutes for the whole of `.ci/run` is met. The run behind the Results,
+with mixcore extracted, used 368.8 CPU-minutes (user and system, from `times`) and 3,170 s of
+wall time on 8 cores. The runs of commits b8d8761 and 0de445d, with the schematic's mixcore,
+used 355.3 and 350.3 CPU-minutes. By ngspice's own analysis times (`python3 -m tools.cpu`):
 
-| bench | runs | simulated ns | CPU-s per ns | CPU-minutes | run of commit 6b71644 |
+| bench | runs | simulated ns | CPU-s per ns | CPU-minutes | run of commit b8d8761 |
 |---|---|---|---|---|---|
-| trim | 8 | 2 x 1,293, 4 x 1,333, 2 x 1,273 | 1.36 | 237.1 | 300.1 |
-| wakeup | 4 | 440, 460, 540, 420 | 1.15 | 35.6 | 68.0 |
-| tpin | 4 | 4 x 326 | 1.30 | 28.2 | 34.6 |
-| s11 (receiver up to the vm) | 12 | 12 x 152 | 0.75 | 22.9 | 34.9 |
-| rx (tt only) | 1 | 726 | 1.22 | 14.7 | 18.5 |
-| loops, op and the block benches | 34 | | | 9.6 | 9.1 |
-| Python, the kit's library loads, the sizing tables and the shell | | | | 7.1 | 12.7 |
-| total | | | | 355.3 | 478.0 |
+| trim | 8 | 2 x 1,293, 4 x 1,333, 2 x 1,273 | 1.34 | 234.2 | 237.1 |
+| wakeup | 4 | 440, 460, 540, 420 | 1.33 | 41.3 | 35.6 |
+| tpin | 4 | 4 x 326 | 1.52 | 33.0 | 28.2 |
+| s11 (receiver up to the vm) | 12 | 12 x 152 | 0.80 | 24.3 | 22.9 |
+| rx (tt only) | 1 | 726 | 1.37 | 16.6 | 14.7 |
+| loops, op and the block benches | 34 | | | 11.4 | 9.6 |
+| Python, the kit's library loads, the sizing tables, the layout and the shell | | | | 7.9 | 7.1 |
+| total | | | | 368.8 | 355.3 |
+
+The extracted mixcore has 20 MOSFETs where the schematic had 12 (the dummies), 8 resistor
+halves for 4 resistors, and 69 capacitors. Without the joining of its fingers it would have
+140 MOSFETs, about 20 % more in every receiver run (Design review D-3). wakeup, tpin and rx
+took 12 to 17 % more CPU-seconds a simulated nanosecond than in the run of commit b8d8761,
+the trim 1.5 % less and s11 6 % more. Side by side on one machine, a nominal trim job at tt
+took 2.4 % more on the extraction than on the schematic's mixcore; the other benches were not
+compared that way, so how much of their rise is the netlist and how much the machine is not
+known. mixcore's own configuration (`signoff/mixcore.toml`: DRC,
+LVS, extraction, its bench at four corners and the planted fault) takes about 30 CPU-seconds.
 
 What paid, each measured on its own where it could be:
 - Run A's windows are read four times and extrapolated like the image, and the trim's starts

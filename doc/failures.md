@@ -360,3 +360,18 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed: tpin at ss_cold on the extracted mixcore stopped with "no such vector lo0": `v(xtop.xmix.x0.gate)` did not exist.
 - Cause: Magic's flat netlist names the net x0_gate. signoff maps a schematic probe onto the extraction where the deck places the cell itself (blk_clkgen_pulses, s11), not inside the top level that a deck includes.
 - Fix: each switch gate is a port of the slice and a net of mixcore's own level, named x0_gate to x270_gate as in the extraction, and every bench and the trim probe that name.
+
+## receiver on the extracted mixcore: lo_edge 2 to 4 ps slower
+- Failed (a move of more than 2 ps): lo_edge went from 40.26, 48.43, 44.41 and 35.00 ps to 43.13, 51.50, 48.55 and 37.00 ps at tt, ss_hot, ss_cold and ff_cold (CI runs of commits 0de445d and a2d3120; the limit is 60 ps).
+- Cause: each switch-gate net carries 27.7 fF of drawn wiring where the schematic estimated 15 fF (13.0 fF to vdd and 9.0 fF to vss, from the inverter pfet's drain strips beside its source strips and the gate wire over the tap column), and the pfet's drain-end dummy adds its junction and overlap.
+- Fix: the bars that collect the strips were narrowed to their vias and the tap column under the gate wire to one contact's width (27.7 fF from 28.5 fF: the strips' own sidewalls dominate). 8.5 ps of margin is left at ss_hot; the final inverter was sized for 50 ps with 10 ps left to this wiring (Design review L-7, D-4).
+
+## receiver on the extracted mixcore: S11 0.4 to 0.57 dB higher
+- Failed (a move of more than 0.5 dB at tt): S11 went from -12.45 to -11.87 dB at tt and from -10.22 to -9.82 dB at ss_hot (928 MHz), the same runs.
+- Cause: the RF node carries 99.5 fF of drawn wiring where the schematic estimated 25 fF, 84 fF of it to the four bb ports along the switches' neighbouring rf and bb strips, and each switch's rf junction is 19.8 um2 against the 17.4 um2 estimated. S11 is set by the port's reactance (Design review M-7).
+- Fix: none needed; the worst keeps 1.8 dB from the -8 dB limit. A switch with fewer, longer fingers or met1 only where the vias are would cut the strip-to-strip part, at the cost of gate or source resistance.
+
+## receiver on the extracted mixcore: image rejection after trim 3 to 13.5 dB lower
+- Failed (a move of more than 0.5 dB): the eight trim jobs gave 41.4 to 57.6 dB where the run of commit 0de445d gave 52.3 to 61.5 dB; five of eight are under the 50 dB aimed at (the limit is 36 dB, met at every corner and sample). The untrimmed figures moved too, by -4.9 to +9.1 dB.
+- Cause: the mismatch draws. Each device's draw follows its place in the netlist (devices added in earlier work moved every later draw too), and the extracted mixcore lists 20 MOSFETs and 8 resistor halves in another order than the schematic's 12 and 4, so every later device's draw changed. Without mismatch the layout moves nothing: a nominal trim at tt (design-time runs, `--samples 0`, at the same time on the same machine) gave 49.31 dB (untrimmed 30.95 dB, codes 50 and -4) with the schematic mixcore of commit 0de445d and 49.34 dB (30.95 dB, the same codes) on the extraction.
+- Fix: none to the layout. The trim's own residual without mismatch is some 49 dB at tt, so the 52 dB and more of the earlier run owed part of it to its draws.
