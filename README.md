@@ -516,8 +516,11 @@ decade.
 
 The budget of 400 CPU-minutes for the whole of `.ci/run` is met. The run behind the Results,
 with mixcore extracted, used 368.8 CPU-minutes (user and system, from `times`) and 3,170 s of
-wall time on 8 cores. The runs of commits b8d8761 and 0de445d, with the schematic's mixcore,
-used 355.3 and 350.3 CPU-minutes. By ngspice's own analysis times (`python3 -m tools.cpu`):
+wall time on 8 cores. A second whole run, of commit e75f08b (documents and the results
+tool's comparison form on top), gave every figure of the Results again to the printed digit
+in 345.6 CPU-minutes and 2,962 s. The runs of commits b8d8761 and 0de445d, with the
+schematic's mixcore, used 355.3 and 350.3 CPU-minutes. By ngspice's own analysis times
+(`python3 -m tools.cpu`), in the run of commit a2d3120:
 
 | bench | runs | simulated ns | CPU-s per ns | CPU-minutes | run of commit b8d8761 |
 |---|---|---|---|---|---|
@@ -534,10 +537,11 @@ The extracted mixcore has 20 MOSFETs where the schematic had 12 (the dummies), 8
 halves for 4 resistors, and 69 capacitors. Without the joining of its fingers it would have
 140 MOSFETs, about 20 % more in every receiver run (Design review D-3). wakeup, tpin and rx
 took 12 to 17 % more CPU-seconds a simulated nanosecond than in the run of commit b8d8761,
-the trim 1.5 % less and s11 6 % more. Side by side on one machine, a nominal trim job at tt
-took 2.4 % more on the extraction than on the schematic's mixcore; the other benches were not
-compared that way, so how much of their rise is the netlist and how much the machine is not
-known. mixcore's own configuration (`signoff/mixcore.toml`: DRC,
+the trim 1.5 % less and s11 6 % more. The same commit's trim took 213.1 CPU-minutes in the
+second run against 234.2 in the first (tpin 31.8, s11 22.5, wakeup 42.1, rx 16.8), so the
+machine alone moves these figures by up to 9 %. Side by side on one machine, a nominal trim
+job at tt took 2.4 % more on the extraction than on the schematic's mixcore; the other benches
+were not compared that way. mixcore's own configuration (`signoff/mixcore.toml`: DRC,
 LVS, extraction, its bench at four corners and the planted fault) takes about 30 CPU-seconds.
 
 What paid, each measured on its own where it could be:
