@@ -78,7 +78,8 @@ def mos_row(cell, x0, w, nets, pmos, straps, sd_down):
 
     nets: the net of each source/drain strip, outer (dummy) strips included; strip i is
     centred at x0 + i*P. Each dummy's gate is tied to its outer strip, which is on the
-    supply of the row's taps, so a dummy is an off device (or a shorted one on a supply). straps: 'top', 'bottom' or both, where the active gates are joined.
+    supply of the row's taps, so a dummy is an off device (or a shorted one on a supply).
+    straps: 'top', 'bottom' or both, where the active gates are joined.
     sd_down: nets whose met1 strips run down towards the rails.
     Returns the strip centres.
     """

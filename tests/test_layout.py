@@ -62,11 +62,11 @@ def test_layout_picture_is_drawn_from_the_gds(gds, tmp_path):
 
 
 def test_layout_picture_refuses_a_missing_or_garbled_gds(tmp_path):
-    with pytest.raises(Exception):
+    with pytest.raises(OSError):
         plot_layout.draw(str(tmp_path / "none.gds"), str(tmp_path / "a.png"))
     bad = tmp_path / "bad.gds"
     bad.write_bytes(b"not a gds file")
-    with pytest.raises(Exception):
+    with pytest.raises(OSError):
         plot_layout.draw(str(bad), str(tmp_path / "b.png"))
     other = tmp_path / "other.gds"
     lib = gdstk.Library()

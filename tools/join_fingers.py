@@ -30,7 +30,7 @@ def params(text, line):
 
 def join(lines):
     """Return the joined netlist's lines and (fingers read, devices written)."""
-    out, groups, head, tail = [], OrderedDict(), [], []
+    groups, head, tail = OrderedDict(), [], []
     fingers = 0
     for raw in lines:
         line = raw.rstrip("\n")
@@ -39,7 +39,7 @@ def join(lines):
             continue
         m = MOS.match(line)
         if m:
-            name, d, g, s, b, model, rest = m.groups()
+            _, d, g, s, b, model, rest = m.groups()
             p = params(rest, line)
             fingers += 1
             if d == g == s == b:

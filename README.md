@@ -459,7 +459,8 @@ joined one gave 21.13 and 21.05 ohm and a gate edge of 42.51 and 42.93 ps (desig
 A nominal trim job at tt took 1,253 CPU-s on the extraction and 1,224 CPU-s on the schematic's
 mixcore, run side by side (2.4 % more).
 
-Magic's wiring capacitance (not counting the devices' own): the RF node 99.5 fF, of which
+Magic's wiring capacitance (not counting the devices' own), from the extraction that `make layout`
+writes, the same in both CI runs of this layout: the RF node 99.5 fF, of which
 21.1 fF goes to each bb port, mostly between the switches' neighbouring rf and bb strips along
 their 10 um fingers; each switch-gate net 27.7 fF (13.0 fF to vdd and 9.0 fF to vss, from the
 inverter's own strips and the gate wire over the tap); each bb port 27.6 fF. The schematic

@@ -375,3 +375,13 @@ Each entry is a design attempt that failed, its cause and its fix.
 - Failed (a move of more than 0.5 dB): the eight trim jobs gave 41.4 to 57.6 dB where the run of commit 0de445d gave 52.3 to 61.5 dB; five of eight are under the 50 dB aimed at (the limit is 36 dB, met at every corner and sample). The untrimmed figures moved too, by -4.9 to +9.1 dB.
 - Cause: the mismatch draws. Each device's draw follows its place in the netlist (devices added in earlier work moved every later draw too), and the extracted mixcore lists 20 MOSFETs and 8 resistor halves in another order than the schematic's 12 and 4, so every later device's draw changed. Without mismatch the layout moves nothing: a nominal trim at tt (design-time runs, `--samples 0`, at the same time on the same machine) gave 49.31 dB (untrimmed 30.95 dB, codes 50 and -4) with the schematic mixcore of commit 0de445d and 49.34 dB (30.95 dB, the same codes) on the extraction.
 - Fix: none to the layout. The trim's own residual without mismatch is some 49 dB at tt, so the 52 dB and more of the earlier run owed part of it to its draws.
+
+## mixcore block bench: first on-resistance limit below the switch as sized
+- Failed: the first switch_on_resistance row, 16 ohm, taken from the schematic's 14.8 ohm at ss (a DC sweep at V_GS 1.2 V), read 21.05 ohm at ss_hot and 17.63 ohm at ss_cold on the extraction (design-time run of signoff/mixcore.toml, before any commit).
+- Cause: the bench holds both ends at 0.6 V with the gate at vdd, so at ss_hot V_GS is 1.11 V at 85 C; the earlier sweep was at 1.2 V. The layout adds no resistance to a capacitance-only extraction, so the schematic reads the same.
+- Fix: the row is set from the receiver's budget instead, 25 ohm, 11 % of the TIA's 230 ohm in series, with which the s11 and gain rows are met at ss_hot. The switch was not resized.
+
+## mixcore layout: via2 spacing after narrowing the rf bar
+- Failed: narrowing the rf and bb bars to 0.64 um left the rf bar's two rows of via2 0.1 um apart (via2.2, 0.2 um) and their met2 landings jutting 0.015 um past the bar (met2.2).
+- Cause: the via2 rows were kept at +-0.15 um, laid out for the 1 um bar.
+- Fix: one row of via2 on the bar's centre line at the bus. DRC clean again.
