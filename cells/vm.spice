@@ -272,7 +272,7 @@ xmpf_b qon bin spl_b spl_b sky130_fd_pr__pfet_01v8_lvt w=7.2 l=1 nf=4 ad=1.044 a
 cspl_a spl_a vss 5f
 cspl_b spl_b vss 5f
 
-* p steering, offset binary: bit 6 inverted
+* p steering: the pins are two's complement; inverting bit 6 makes them offset binary inside
 xsp0_1 qon p0 pa0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp0_2 qop p0_b pa0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp0_3 qop p0 pb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

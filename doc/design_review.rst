@@ -7,7 +7,7 @@ of the plan added R-1 and R-2. The first landing (the whole receiver on the sche
 four corners) was read again with its waveforms and short runs at corners outside the
 locked set, which gave L-1 to L-8. Work on the trim after that gave T-1 to T-3. A reading of the
 corners landing with its own short runs gave M-1 to M-8, and a reading of the plan to close
-the corners gave P-1 to P-5. Drawing, checking and extracting the mixer core gave D-1 to D-4. Each row gives the failing case, how bad it is, what was
+the corners gave P-1 to P-5. Drawing, checking and extracting the mixer core gave D-1 to D-4. A reading of the user documents gave U-1. Each row gives the failing case, how bad it is, what was
 changed, and the bench or run that now covers it. "Open" in the last column means the
 covering run is not built yet; such items stand in ``signoff/pending``.
 
@@ -395,3 +395,9 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        under the gate wire is li of one contact's width. The margin left is held by the row.
      - ``blk_clkgen_pulses`` (lo_edge) on the extracted core at every corner;
        ``blk_mixcore`` (switch_gate_edge)
+   * - U-1
+     - No user document gave the code pins' format; pcode in offset binary puts zero at
+       -5 deg, some 27 dB image rejection.
+     - user error
+     - README states the codes' formats and laws and the mode decode.
+     - ``vm_phase_law`` (pins 1000000: -5 deg)
