@@ -397,7 +397,7 @@ covering run is not built yet; such items stand in ``signoff/pending``.
        ``blk_mixcore`` (switch_gate_edge)
    * - U-1
      - No user document gave the code pins' format; pcode in offset binary puts zero at
-       -5 deg, some 27 dB image rejection.
+       -5 deg, which leaves 27 dB image rejection (calculated).
      - user error
-     - README states the codes' formats and laws and the mode decode.
+     - README states the code formats, laws and mode decode.
      - ``vm_phase_law`` (pins 1000000: -5 deg)

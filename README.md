@@ -32,8 +32,8 @@ production trim sets the gain and phase codes from what a tester sees at the tes
 
 The vector modulator gives I' = I and Q' = g Q + p I. gcode (pins g6 to g0, g6 the most
 significant) is unsigned, 0 to 127, and sets g = 0.75 + gcode/254. pcode (p6 to p0) is two's
-complement, -64 to 63, and sets p = pcode tan(5 deg)/64: pins 0000000 give zero phase and
-1000000 gives -64. mode1 and mode0 select normal (00), I-only (01), Q-only (10) and test (11).
+complement, -64 to 63, and sets p = pcode tan(5 deg)/64: pins 0000000 are pcode 0 and
+1000000 is pcode -64. mode1 and mode0 select normal (00), I-only (01), Q-only (10) and test (11).
 
 ## Results
 
